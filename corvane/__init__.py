@@ -1,0 +1,1 @@
+"""Corvane cell library for IHP SG13G2."""

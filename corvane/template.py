@@ -1,0 +1,282 @@
+"""Row template loader."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "tech" / "template.toml"
+
+# SG13G2 layout rules used by the template (um)
+RULE = {
+    "Act.b": 0.21,
+    "Cnt.a": 0.16,
+    "Cnt.c": 0.07,
+    "Cnt.d": 0.07,
+    "Cnt.e": 0.14,
+    "Gat.d": 0.07,
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.c1": 0.05,
+    "NW.e": 0.24,
+    "NW.f": 0.24,
+    "pSD.a": 0.31,
+    "pSD.c1": 0.03,
+    "pSD.d1": 0.03,
+    "pSD.i": 0.30,
+    "pSD.j": 0.30,
+}
+
+KIT_HEIGHT = 3.78
+EPS = 1e-6
+
+# Magic's generator draws source and drain Metal1 this far inside the Activ ends
+SD_METAL_INSET = 0.07
+
+
+class TemplateError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Template:
+    height: float
+    site_name: str
+    site_width: float
+    grid: float
+    rail_width: float
+    ring_width: float
+    ring_sides: str
+    n_to_p_min: float
+    m1_pitch: float
+    m2_pitch: float
+    m2_offset: float
+    pin_tracks: tuple
+    p_band: tuple
+    p_middle: tuple
+    n_middle: tuple
+    n_band: tuple
+    cont_offset: float
+    nwell_bottom: float
+    nwell_top: float
+    nwell_side: float
+    psd_band: tuple
+    psd_column: float
+    psd_middle: tuple
+    psd_window_inset: float
+    psd_window: tuple
+    nmos: tuple
+    pmos: tuple
+    n_gate_cont: tuple
+    p_gate_cont: tuple
+
+    def dbu(self, value):
+        """um to database units (1 nm)."""
+        return int(round(value * 1000))
+
+    def sites(self, width):
+        return int(round(width / self.site_width))
+
+    def band_contacts(self, width):
+        """x centres of the band Cont, one per site."""
+        return [self.cont_offset + k * self.site_width for k in range(self.sites(width))]
+
+    def m2_tracks(self, width):
+        return [self.m2_offset + k * self.m2_pitch for k in range(self.sites(width))]
+
+
+def _number(data, key, where):
+    if key not in data:
+        raise TemplateError(f"{where}: missing value '{key}'")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"{where}: '{key}' is not a number")
+    return float(value)
+
+
+def _span(data, key, where):
+    if key not in data:
+        raise TemplateError(f"{where}: missing value '{key}'")
+    value = data[key]
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
+        raise TemplateError(f"{where}: '{key}' must be [low, high]")
+    low, high = float(value[0]), float(value[1])
+    if high <= low:
+        raise TemplateError(f"{where}: '{key}' is empty ({low} to {high})")
+    return (low, high)
+
+
+def _table(data, key):
+    if key not in data or not isinstance(data[key], dict):
+        raise TemplateError(f"missing table [{key}]")
+    return data[key]
+
+
+def _on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _width(span):
+    return span[1] - span[0]
+
+
+def parse(text, where="template"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise TemplateError(f"{where}: unreadable TOML ({err})") from None
+
+    tracks = _table(data, "tracks")
+    ring = _table(data, "ring")
+    nwell = _table(data, "nwell")
+    psd = _table(data, "psd")
+    devices = _table(data, "devices")
+
+    for key in ("site_name", "ring_sides"):
+        if key not in data or not isinstance(data[key], str):
+            raise TemplateError(f"{where}: missing value '{key}'")
+    if "pins" not in tracks or not isinstance(tracks["pins"], list) or not tracks["pins"]:
+        raise TemplateError(f"{where}: missing value 'tracks.pins'")
+    for pin in tracks["pins"]:
+        if isinstance(pin, bool) or not isinstance(pin, (int, float)):
+            raise TemplateError(f"{where}: 'tracks.pins' holds a non-number")
+
+    tpl = Template(
+        height=_number(data, "height", where),
+        site_name=data["site_name"],
+        site_width=_number(data, "site_width", where),
+        grid=_number(data, "grid", where),
+        rail_width=_number(data, "rail_width", where),
+        ring_width=_number(data, "ring_width", where),
+        ring_sides=data["ring_sides"],
+        n_to_p_min=_number(data, "n_to_p_min", where),
+        m1_pitch=_number(tracks, "m1_pitch", "tracks"),
+        m2_pitch=_number(tracks, "m2_pitch", "tracks"),
+        m2_offset=_number(tracks, "m2_offset", "tracks"),
+        pin_tracks=tuple(float(p) for p in tracks["pins"]),
+        p_band=_span(ring, "p_band", "ring"),
+        p_middle=_span(ring, "p_middle", "ring"),
+        n_middle=_span(ring, "n_middle", "ring"),
+        n_band=_span(ring, "n_band", "ring"),
+        cont_offset=_number(ring, "cont_offset", "ring"),
+        nwell_bottom=_number(nwell, "bottom", "nwell"),
+        nwell_top=_number(nwell, "top", "nwell"),
+        nwell_side=_number(nwell, "side", "nwell"),
+        psd_band=_span(psd, "band", "psd"),
+        psd_column=_number(psd, "column", "psd"),
+        psd_middle=_span(psd, "middle", "psd"),
+        psd_window_inset=_number(psd, "window_inset", "psd"),
+        psd_window=_span(psd, "window", "psd"),
+        nmos=_span(devices, "nmos", "devices"),
+        pmos=_span(devices, "pmos", "devices"),
+        n_gate_cont=_span(devices, "n_gate_cont", "devices"),
+        p_gate_cont=_span(devices, "p_gate_cont", "devices"),
+    )
+    check(tpl)
+    return tpl
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError(f"{path}: no such template")
+    return parse(path.read_text(), str(path))
+
+
+def check(t):
+    """Raise TemplateError on the first template value that breaks its limit."""
+    problems = []
+
+    def need(ok, text):
+        if not ok:
+            problems.append(text)
+
+    # grid and pitch
+    need(t.site_name == "CorvaneSite", "site_name must be CorvaneSite")
+    need(abs(t.grid - 0.005) < EPS, "grid must be the kit's 0.005 um")
+    need(abs(t.m1_pitch - 0.42) < EPS, "Metal1 track pitch must be 0.42 um")
+    need(abs(t.site_width - 0.48) < EPS, "site width must be 0.48 um")
+    need(t.height > KIT_HEIGHT + EPS, f"height {t.height} must be above the kit's {KIT_HEIGHT}")
+    need(_on_grid(t.height, t.m1_pitch), f"height {t.height} is not a multiple of {t.m1_pitch}")
+    values = [t.height, t.rail_width, t.ring_width, t.n_to_p_min, t.cont_offset,
+              t.nwell_bottom, t.nwell_top, t.nwell_side, t.psd_column, t.psd_window_inset,
+              *t.pin_tracks, *t.p_band, *t.p_middle, *t.n_middle, *t.n_band, *t.psd_band,
+              *t.psd_middle, *t.psd_window, *t.nmos, *t.pmos, *t.n_gate_cont, *t.p_gate_cont]
+    need(all(_on_grid(v, t.grid) for v in values), "a value is off the 0.005 um grid")
+    need(t.ring_sides == "shared", "ring_sides must be 'shared' (side columns centred on the cell edges)")
+
+    # rings
+    least_ring = RULE["Cnt.a"] + 2 * RULE["Cnt.c"]
+    need(t.ring_width >= least_ring - EPS, f"ring_width below Cnt.a + 2 Cnt.c ({least_ring:.2f})")
+    for name in ("p_band", "p_middle", "n_middle", "n_band"):
+        need(abs(_width(getattr(t, name)) - t.ring_width) < EPS, f"ring.{name} is not ring_width wide")
+    need(abs(t.p_band[0] + t.p_band[1]) < EPS, "ring.p_band must be centred on the bottom edge")
+    need(abs(t.n_band[0] + t.n_band[1] - 2 * t.height) < EPS, "ring.n_band must be centred on the top edge")
+    need(abs(t.cont_offset - t.site_width / 2) < EPS, "band Cont must sit at the site centres")
+
+    # rails
+    need(t.rail_width >= RULE["Cnt.a"] - EPS, "rail_width below Cnt.a: the band Cont is not covered")
+    need(t.rail_width / 2 + RULE["M1.b"] <= t.nmos[0] + SD_METAL_INSET + EPS,
+         "rail_width leaves no M1.b space to the device Metal1")
+
+    # NMOS side of the stack
+    need(t.psd_band[0] <= t.p_band[0] - RULE["pSD.c1"] + EPS and
+         t.psd_band[1] >= t.p_band[1] + RULE["pSD.c1"] - EPS, "psd.band breaks pSD.c1 on the P+ band")
+    need(t.nmos[0] >= t.psd_band[1] + RULE["pSD.j"] - EPS, "devices.nmos too near the pSD band (pSD.j)")
+    need(t.n_gate_cont[0] >= t.nmos[1] - SD_METAL_INSET + RULE["M1.b"] - EPS,
+         "devices.n_gate_cont: gate pad too near the source and drain Metal1 (M1.b)")
+    need(t.n_gate_cont[0] >= t.nmos[1] + RULE["Cnt.e"] - EPS, "devices.n_gate_cont breaks Cnt.e")
+    need(abs(_width(t.n_gate_cont) - RULE["Cnt.a"]) < EPS, "devices.n_gate_cont must be one Cont high")
+    need(t.p_middle[0] >= t.n_gate_cont[1] + RULE["Cnt.d"] + RULE["Gat.d"] - EPS,
+         "ring.p_middle too near the NMOS gate head (Cnt.d + Gat.d)")
+    need(t.psd_middle[0] >= t.nmos[1] + RULE["pSD.j"] - EPS, "psd.middle too near the NMOS gate (pSD.j)")
+    need(t.psd_middle[0] <= t.p_middle[0] - RULE["pSD.c1"] + EPS and
+         t.psd_middle[1] >= t.p_middle[1] + RULE["pSD.c1"] - EPS, "psd.middle breaks pSD.c1")
+    need(_width(t.psd_middle) >= RULE["pSD.a"] - EPS, "psd.middle below pSD.a")
+    need(t.psd_column >= t.ring_width / 2 + RULE["pSD.c1"] - EPS, "psd.column breaks pSD.c1 on the side columns")
+    need(t.psd_window_inset >= t.psd_column - EPS, "psd.window_inset overlaps the edge columns")
+    need(t.psd_window_inset >= t.ring_width / 2 + RULE["pSD.d1"] - EPS, "psd.window_inset breaks pSD.d1")
+
+    # well edge
+    need(t.nwell_bottom >= t.p_middle[1] + RULE["NW.f"] - EPS, "nwell.bottom too near the P+ ring (NW.f)")
+    need(t.n_middle[0] >= t.nwell_bottom + RULE["NW.e"] - EPS, "ring.n_middle not enclosed by NWell (NW.e)")
+    need(t.nwell_top >= t.n_band[1] + RULE["NW.e"] - EPS, "nwell.top does not enclose the N+ band (NW.e)")
+    need(t.nwell_side >= t.ring_width / 2 + RULE["NW.e"] - EPS, "nwell.side does not enclose the side columns (NW.e)")
+
+    # PMOS side of the stack
+    need(abs(_width(t.p_gate_cont) - RULE["Cnt.a"]) < EPS, "devices.p_gate_cont must be one Cont high")
+    need(t.p_gate_cont[0] - RULE["Cnt.d"] >= t.n_middle[1] + RULE["Gat.d"] - EPS,
+         "devices.p_gate_cont: gate head too near the N+ ring (Gat.d)")
+    need(t.pmos[0] >= t.p_gate_cont[1] + RULE["Cnt.e"] - EPS, "devices.pmos breaks Cnt.e")
+    need(t.pmos[0] >= t.p_gate_cont[1] - SD_METAL_INSET + RULE["M1.b"] - EPS,
+         "devices.pmos: gate pad too near the source and drain Metal1 (M1.b)")
+    need(t.psd_window[0] >= t.n_middle[1] + RULE["pSD.d1"] - EPS, "psd.window too near the N+ ring (pSD.d1)")
+    need(t.psd_window[0] <= t.pmos[0] - RULE["pSD.i"] + EPS, "psd.window does not enclose the PMOS gate (pSD.i)")
+    need(t.psd_window[1] >= t.pmos[1] + RULE["pSD.i"] - EPS, "psd.window does not enclose the PMOS gate (pSD.i)")
+    need(t.psd_window[1] <= t.n_band[0] - RULE["pSD.d1"] + EPS, "psd.window too near the N+ band (pSD.d1)")
+    need(abs(t.n_to_p_min - (t.pmos[0] - t.nmos[1])) < EPS,
+         "n_to_p_min must be the template's own NMOS-to-PMOS Activ distance")
+
+    # pin tracks in the middle channel
+    low = t.n_gate_cont[1] + RULE["M1.b"] + RULE["M1.a"] / 2
+    high = t.p_gate_cont[0] - RULE["M1.b"] - RULE["M1.a"] / 2
+    for track in t.pin_tracks:
+        need(_on_grid(track, t.m1_pitch), f"pin track {track} is off the Metal1 grid")
+        need(low - EPS <= track <= high + EPS, f"pin track {track} is outside the middle channel ({low:.2f} to {high:.2f})")
+
+    if problems:
+        raise TemplateError("; ".join(problems))
+
+
+def middle_channel(t):
+    """Free Metal1 between the two gate-pad rows, as (low, high) wire edges."""
+    return (t.n_gate_cont[1] + RULE["M1.b"], t.p_gate_cont[0] - RULE["M1.b"])
+
+
+def channel_tracks(t, pitch=RULE["M1.a"] + RULE["M1.b"]):
+    """How many minimum-pitch Metal1 wires fit in the middle channel."""
+    low, high = middle_channel(t)
+    return int(math.floor((high - low + RULE["M1.b"]) / pitch + EPS))
