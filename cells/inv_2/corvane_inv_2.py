@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""corvane_inv_2 layout."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from corvane.draw import Cell, M1_END, CONT  # noqa: E402
+
+WIDTH = 2.40
+CENTRE = 1.20
+FINGER_PITCH = 0.51
+SD_HALF = 0.13
+POLY_BAR = (0.57, 1.52)
+GATE_X = 0.72
+
+
+def build(path=None):
+    cell = Cell("corvane_inv_2", WIDTH)
+    t = cell.template
+    cell.frame()
+
+    # place the transistors
+    n_y = sum(t.nmos) / 2
+    p_y = sum(t.pmos) / 2
+    cell.device("sg13_lv_nmos", 1.48, 0.13, 2, CENTRE, n_y)
+    cell.device("sg13_lv_pmos", 2.24, 0.13, 2, CENTRE, p_y)
+    n_metal = (t.nmos[0] + 0.07, t.nmos[1] - 0.07)
+    p_metal = (t.pmos[0] + 0.07, t.pmos[1] - 0.07)
+
+    # join each pair of gate fingers with a GatPoly bar and contact it
+    half = CONT / 2
+    n_cont = sum(t.n_gate_cont) / 2
+    p_cont = sum(t.p_gate_cont) / 2
+    cell.gate_contact(GATE_X, n_cont, (POLY_BAR[0], t.n_gate_cont[0] - 0.07,
+                                         POLY_BAR[1], t.n_gate_cont[1] + 0.07))
+    cell.gate_contact(GATE_X, p_cont, (POLY_BAR[0], t.p_gate_cont[0] - 0.07,
+                                         POLY_BAR[1], t.p_gate_cont[1] + 0.07))
+
+    # tie both sources to their rails
+    for x in (CENTRE - FINGER_PITCH, CENTRE + FINGER_PITCH):
+        cell.m1(x - SD_HALF, 0, x + SD_HALF, n_metal[1])
+        cell.m1(x - SD_HALF, p_metal[0], x + SD_HALF, t.height)
+
+    # input strap from gate pad to gate pad
+    cell.pin("A", GATE_X - SD_HALF, n_cont - half - M1_END, GATE_X + SD_HALF, p_cont + half + M1_END)
+
+    # output strap joining both drains
+    cell.pin("Y", CENTRE - SD_HALF, n_metal[0], CENTRE + SD_HALF, p_metal[1])
+
+    return cell.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else None)
