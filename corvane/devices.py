@@ -57,7 +57,7 @@ def _on_grid(value):
 def validate(device):
     if device.kind not in KINDS:
         raise DeviceError(f"{device.kind}: not one of {', '.join(KINDS)}")
-    if not isinstance(device.nf, int) or device.nf < 1:
+    if isinstance(device.nf, bool) or not isinstance(device.nf, int) or device.nf < 1:
         raise DeviceError(f"{device.key}: finger count must be a positive integer")
     if device.w <= 0 or device.l <= 0:
         raise DeviceError(f"{device.key}: W and L must be positive")
@@ -91,17 +91,25 @@ def tcl_script(devices, outdir):
     return "\n".join(lines) + "\n"
 
 
-def read_output(stdout, stderr):
+def read_output(stdout, stderr, script=None):
     """Limits Magic reports for each device; raise on any error text."""
     bad = [line for line in stderr.splitlines() if line.strip()]
-    bad += [line for line in stdout.splitlines() if ERROR_TEXT.search(line)]
+    # Drop the script's own path first, so that a run folder named like an error is no error
+    for line in stdout.splitlines():
+        text = line.replace(str(script), "") if script else line
+        if ERROR_TEXT.search(text):
+            bad.append(line)
     if bad:
         raise DeviceError("Magic reported: " + " | ".join(bad[:5]))
     limits = {}
     for line in stdout.splitlines():
-        match = re.match(r"CORVANE limits (\S+) lmin (\S+) wmin (\S+)$", line.strip())
-        if match:
+        if not line.startswith("CORVANE limits"):
+            continue
+        match = re.match(r"CORVANE limits (\S+) lmin ([0-9.eE+-]+) wmin ([0-9.eE+-]+)$", line.strip())
+        try:
             limits[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+        except (AttributeError, ValueError):
+            raise DeviceError(f"unreadable generator limits: {line.strip()}") from None
     return limits
 
 
@@ -190,13 +198,13 @@ def generate(devices, run_dir, cache=CACHE):
     script.write_text(tcl_script(missing, raw.resolve()))
     try:
         result = subprocess.run(magic_command(script.resolve()), cwd=run_dir, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL, timeout=300)
+                                text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise DeviceError("magic is not installed") from None
     (run_dir / "magic.out").write_text(result.stdout + "\n--- stderr\n" + result.stderr)
     if result.returncode != 0:
         raise DeviceError(f"magic exited {result.returncode}; see {run_dir / 'magic.out'}")
-    limits = read_output(result.stdout, result.stderr)
+    limits = read_output(result.stdout, result.stderr, script.resolve())
     for device in missing:
         finish(device, raw / f"{device.key}.gds", limits, paths[device])
     return paths

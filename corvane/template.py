@@ -92,6 +92,8 @@ def _number(data, key, where):
     value = data[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise TemplateError(f"{where}: '{key}' is not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise TemplateError(f"{where}: '{key}' must be a finite positive length")
     return float(value)
 
 
@@ -103,18 +105,22 @@ def _span(data, key, where):
             or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in value)):
         raise TemplateError(f"{where}: '{key}' must be [low, high]")
     low, high = float(value[0]), float(value[1])
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise TemplateError(f"{where}: '{key}' is not finite")
     if high <= low:
         raise TemplateError(f"{where}: '{key}' is empty ({low} to {high})")
     return (low, high)
 
 
-def _table(data, key):
+def _table(data, key, where):
     if key not in data or not isinstance(data[key], dict):
-        raise TemplateError(f"missing table [{key}]")
+        raise TemplateError(f"{where}: missing table [{key}]")
     return data[key]
 
 
 def _on_grid(value, grid):
+    if grid <= 0 or not math.isfinite(value):
+        return False
     steps = value / grid
     return abs(steps - round(steps)) < 1e-6
 
@@ -129,11 +135,11 @@ def parse(text, where="template"):
     except tomllib.TOMLDecodeError as err:
         raise TemplateError(f"{where}: unreadable TOML ({err})") from None
 
-    tracks = _table(data, "tracks")
-    ring = _table(data, "ring")
-    nwell = _table(data, "nwell")
-    psd = _table(data, "psd")
-    devices = _table(data, "devices")
+    tracks = _table(data, "tracks", where)
+    ring = _table(data, "ring", where)
+    nwell = _table(data, "nwell", where)
+    psd = _table(data, "psd", where)
+    devices = _table(data, "devices", where)
 
     for key in ("site_name", "ring_sides"):
         if key not in data or not isinstance(data[key], str):
@@ -141,7 +147,7 @@ def parse(text, where="template"):
     if "pins" not in tracks or not isinstance(tracks["pins"], list) or not tracks["pins"]:
         raise TemplateError(f"{where}: missing value 'tracks.pins'")
     for pin in tracks["pins"]:
-        if isinstance(pin, bool) or not isinstance(pin, (int, float)):
+        if isinstance(pin, bool) or not isinstance(pin, (int, float)) or not math.isfinite(pin):
             raise TemplateError(f"{where}: 'tracks.pins' holds a non-number")
 
     tpl = Template(
@@ -153,27 +159,27 @@ def parse(text, where="template"):
         ring_width=_number(data, "ring_width", where),
         ring_sides=data["ring_sides"],
         n_to_p_min=_number(data, "n_to_p_min", where),
-        m1_pitch=_number(tracks, "m1_pitch", "tracks"),
-        m2_pitch=_number(tracks, "m2_pitch", "tracks"),
-        m2_offset=_number(tracks, "m2_offset", "tracks"),
+        m1_pitch=_number(tracks, "m1_pitch", f"{where} [tracks]"),
+        m2_pitch=_number(tracks, "m2_pitch", f"{where} [tracks]"),
+        m2_offset=_number(tracks, "m2_offset", f"{where} [tracks]"),
         pin_tracks=tuple(float(p) for p in tracks["pins"]),
-        p_band=_span(ring, "p_band", "ring"),
-        p_middle=_span(ring, "p_middle", "ring"),
-        n_middle=_span(ring, "n_middle", "ring"),
-        n_band=_span(ring, "n_band", "ring"),
-        cont_offset=_number(ring, "cont_offset", "ring"),
-        nwell_bottom=_number(nwell, "bottom", "nwell"),
-        nwell_top=_number(nwell, "top", "nwell"),
-        nwell_side=_number(nwell, "side", "nwell"),
-        psd_band=_span(psd, "band", "psd"),
-        psd_column=_number(psd, "column", "psd"),
-        psd_middle=_span(psd, "middle", "psd"),
-        psd_window_inset=_number(psd, "window_inset", "psd"),
-        psd_window=_span(psd, "window", "psd"),
-        nmos=_span(devices, "nmos", "devices"),
-        pmos=_span(devices, "pmos", "devices"),
-        n_gate_cont=_span(devices, "n_gate_cont", "devices"),
-        p_gate_cont=_span(devices, "p_gate_cont", "devices"),
+        p_band=_span(ring, "p_band", f"{where} [ring]"),
+        p_middle=_span(ring, "p_middle", f"{where} [ring]"),
+        n_middle=_span(ring, "n_middle", f"{where} [ring]"),
+        n_band=_span(ring, "n_band", f"{where} [ring]"),
+        cont_offset=_number(ring, "cont_offset", f"{where} [ring]"),
+        nwell_bottom=_number(nwell, "bottom", f"{where} [nwell]"),
+        nwell_top=_number(nwell, "top", f"{where} [nwell]"),
+        nwell_side=_number(nwell, "side", f"{where} [nwell]"),
+        psd_band=_span(psd, "band", f"{where} [psd]"),
+        psd_column=_number(psd, "column", f"{where} [psd]"),
+        psd_middle=_span(psd, "middle", f"{where} [psd]"),
+        psd_window_inset=_number(psd, "window_inset", f"{where} [psd]"),
+        psd_window=_span(psd, "window", f"{where} [psd]"),
+        nmos=_span(devices, "nmos", f"{where} [devices]"),
+        pmos=_span(devices, "pmos", f"{where} [devices]"),
+        n_gate_cont=_span(devices, "n_gate_cont", f"{where} [devices]"),
+        p_gate_cont=_span(devices, "p_gate_cont", f"{where} [devices]"),
     )
     check(tpl)
     return tpl
@@ -187,7 +193,7 @@ def load(path=DEFAULT):
 
 
 def check(t):
-    """Raise TemplateError on the first template value that breaks its limit."""
+    """Raise TemplateError naming every template value that breaks its limit."""
     problems = []
 
     def need(ok, text):
@@ -265,7 +271,7 @@ def check(t):
     high = t.p_gate_cont[0] - RULE["M1.b"] - RULE["M1.a"] / 2
     for track in t.pin_tracks:
         need(_on_grid(track, t.m1_pitch), f"pin track {track} is off the Metal1 grid")
-        need(low - EPS <= track <= high + EPS, f"pin track {track} is outside the middle channel ({low:.2f} to {high:.2f})")
+        need(low - EPS <= track <= high + EPS, f"pin track {track} is outside the middle channel ({low:.3f} to {high:.3f})")
 
     if problems:
         raise TemplateError("; ".join(problems))

@@ -1,0 +1,168 @@
+Design review findings
+======================
+
+This table follows each finding of the plan's design review (R1 to R13) and two later cases (S1
+and S2) through to the fix and to the test or run that covers it. Where the cover is not built
+yet, the row names the step of the order of work in Corvane architecture that will build it.
+
+S1 and S2 came from a second reading of the plan. Both held, and their fixes are now part of the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - pSD drawn as two horizontal bands cannot close both rings. A full-width PMOS band turns the
+       N+ ring's edge columns into P+ and opens that ring, and no band can cover the P+ ring's
+       edge columns and middle segment without covering the NMOS as well.
+     - serious
+     - ``tech/template.toml`` publishes pSD as a frame (bottom band, edge columns and middle band,
+       with the NMOS window open) and a PMOS window inside the N+ ring. ``corvane/template.py``
+       checks every template value against the PDK rule that fixes it. LU2 is to find the N+ ring
+       as Activ in NWell without pSD.
+     - The ``drc`` and ``lvs`` checks of ``signoff run signoff/corvane.toml`` pass on
+       ``corvane_inv_2`` and ``corvane_tap``. The LU1, LU2 and LU4 cases on ``inv_2`` are not
+       built yet (step 3).
+   * - R2
+     - With the generator's default ``doports 1`` every device terminal is labelled (``S0``,
+       ``D0``, ``G0``). Once a cell is flattened, the NMOS ``S0`` on ``VSS`` and the PMOS ``S0`` on
+       ``VDD`` become one net.
+     - serious
+     - ``corvane/devices.py`` runs Magic with ``doports 0`` and with ``viasrc``, ``viadrn`` and
+       ``viagate`` at 0, and deletes every text shape from each device GDS. Only the top cell
+       carries labels.
+     - ``tests/test_devices.py::test_generated_device_is_clean`` finds no text in a generated
+       device. The ``lvs`` check of ``signoff run`` passes on ``corvane_inv_2`` with nf = 2 on
+       both devices.
+   * - R3
+     - In global placement the flow runs ``remove_buffers`` (``GPL_TIMING_DRIVEN`` is 1 by
+       default), and in floorplan it runs ``repair_timing`` with sizing. The instantiated
+       ``buf_8`` can vanish and a cell can be resized, and the ``routed`` check then fails.
+     - serious
+     - A ``PRE_FLOORPLAN_TCL`` hook sets ``set_dont_touch`` on the instantiated cells. The block
+       target counts the masters in ``6_final.odb`` and fails if a row cell is missing.
+     - Not built yet. The master count and ``routed`` come with the block (step 5). ``routed``
+       fails today and is a row in ``signoff/pending``.
+   * - R4
+     - Metal1 follow-pins alone leave ``VDD`` and ``VSS`` in separate pieces on alternating rows,
+       and LVS of the routed block fails.
+     - serious
+     - The generated ``pdn.tcl`` adds straps that join every row's rails into one ``VDD`` and one
+       ``VSS`` net, and adds supply pins.
+     - Not built yet. LVS of the routed block in ``routed`` comes with the block (step 5).
+   * - R5
+     - A driver supplied from ``VDD`` runs at the corner's ``vdd`` (1.08 V at the slow corner),
+       and its inputs only reach ``vdd``. The 3.3 V PMOS pair then never turns off and the
+       ``logic`` check fails.
+     - serious
+     - The drivers take their supply on ``VDDIO``, which ``bias`` maps to ``vddio``. Their inputs
+       are driven at ``vddio`` levels, the output swing is stated in ``levels``, and a
+       ``fixture`` feeds ``IB`` and the 75 ohm terminations.
+     - Not built yet. The ``logic`` check and the spec rows for both drivers at both CI corners
+       come with the driver study (step 10).
+   * - R6
+     - Without a filler, one-site gaps in the block leave NWell edges 0.48 um apart where NW.b
+       needs 0.62 um, and the block fails DRC.
+     - serious
+     - ``corvane_tap`` is one site (0.48 um) wide and serves as the filler until ``corvane_fill``
+       exists.
+     - ``corvane_tap`` passes ``drc`` and ``abutment`` in ``signoff run``. Kit DRC on the routed
+       block is not built yet (step 5).
+   * - R7
+     - Magic prints generator errors and still exits with status 0, and it clamps W and L
+       silently to the device minimum (0.45 um for ``sg13_hv_nmos``). A device cache shared by
+       parallel builds can also be read half-written.
+     - serious
+     - ``corvane/devices.py`` fails on any Magic error text or stderr line. It compares the drawn
+       finger W, L and finger count with the request and with the generator's own ``lmin`` and
+       ``wmin``. Each cache entry is written under a temporary name and renamed into place.
+     - ``tests/test_devices.py::test_hv_nmos_below_lmin_fails`` requests ``sg13_hv_nmos`` with
+       L = 0.13 um and must fail. ``tests/test_devices.py::test_two_writers_share_cache`` has two
+       processes generate the same device into one cache at once. Both must succeed and leave a
+       readable file.
+   * - R8
+     - CI must end within 60 minutes, and a later machine may have only 2 cores. The first
+       estimate (7 by 7 constraint tables, one ngspice process per point) came to about 157 CPU
+       minutes for characterisation alone.
+     - serious
+     - The whole CI run is held to about 100 CPU minutes, with a budget for each stage.
+       Characterisation runs one ngspice process per arc with an ``alter`` loop and finds 4 by 4
+       constraint tables by bisection with a fixed step count. Every fault has a cheap build.
+     - ``doc/ci-time.md`` holds the wall and CPU time of each stage for this landing.
+       Characterisation is not built yet, and its time is measured against its budget in step 2.
+   * - R9
+     - Some steps (the seven first-release cells in one issue, the whole driver study in another)
+       were far larger than one three-hour issue.
+     - serious
+     - The order of work is split. The ``dfrbp_1`` layout and its constraints are separate
+       issues, the simple cells are apart from ``mux2_1`` and ``fill``, and the driver study is
+       three issues.
+     - The issue list, with one issue for each step. No test applies.
+   * - R10
+     - ORFS writes ``results/``, ``objects/`` and ``reports/`` under ``WORK_HOME``, which defaults
+       to the project root, so routed results could be committed.
+     - serious
+     - ``WORK_HOME`` is set to ``build/block`` (and ``build/compare``). ``.gitignore`` covers
+       ``build/``, ``*.gds``, ``*.odb``, ``*.spef``, ``*.def``, ``*.log`` and ``*.raw``.
+     - The ``.gitignore`` entries are in place. The block and its ``WORK_HOME`` setting are not
+       built yet (step 5).
+   * - R11
+     - A height fixed from ``inv_2`` alone leaves too few Metal1 tracks for the internal nets of
+       ``mux2_1`` and ``dfrbp_1``, because GatPoly never crosses a ring. The height would change
+       later and every cell would be redrawn.
+     - serious
+     - The height of 5.46 um was chosen from stick diagrams of ``dfrbp_1`` and ``mux2_1`` in
+       ``doc/template.md``. At this height the middle channel between the NMOS and PMOS gate-pad
+       rows holds 5 Metal1 tracks at the minimum pitch of 0.34 um. ``dfrbp_1`` needs about 5 (the
+       two clock phases, ``RESET_B`` and two local nets) and ``mux2_1`` about 3. Sequential cells
+       may use short Metal2 jumpers under OBS where Metal1 cannot close. The count differs from
+       the figure in the plan's design review. In this template the gate pads sit outside the two
+       middle ring segments and Metal1 runs over them, so a 5.04 um row would have held 4 tracks
+       rather than about one. That height was still rejected because ``dfrbp_1`` needs 5.
+     - Not built yet. ``dfrbp_1`` drawn at 5.46 um without a change of height (step 7) is the
+       check that the height holds.
+   * - R12
+     - The line driver draws about 25 to 30 mA at all times, and the kit allows 1 mA per um of
+       Metal1 and 0.4 mA per Via1 cut. Wiring at template widths would be some 30 times too
+       narrow, and signoff does not judge current density.
+     - serious
+     - Supply and output nets are drawn on wide Metal2 to Metal5 with a margin of two. A project
+       check compares the bench's worst currents with the drawn widths and cut counts.
+     - Not built yet. The current-density check, with a case just past the limit, comes with the
+       driver study (step 10).
+   * - R13
+     - A lock that holds the ``signoff/`` folder without a pending list was thought to lock an
+       empty list, which would allow only ``tool:`` rows.
+     - none
+     - No change is needed. Only a locked pending file, or a locked ``tb/`` with the list in
+       ``tb/pending``, restricts the rows.
+     - The signoff ``lock`` check passes in this landing with the project's ordinary rows in
+       ``signoff/pending``.
+   * - S1
+     - A release could ship with the five corners that CI does not run (the three at -40 C,
+       ``ff_1p32V_125C`` and ``tt_1p20V_125C``) stale or never signed off. ``make corners`` runs
+       once in step 9, and nothing repeats it after the drivers or later cell edits.
+     - serious
+     - The release section of ``README.md`` requires ``SIGNOFF PASS`` from ``make corners`` on
+       the release commit, with every corner's Liberty rebuilt and compared. Step 9 is repeated
+       after the drivers (step 10).
+     - Not built yet. ``make corners`` comes in step 9. The case is held by the row
+       ``brief:issue6:corners-at-release`` in ``signoff/pending``.
+   * - S2
+     - The plan did not say where the line driver's 75 ohm terminations return. Returned to
+       ``VSS`` or to ``VDDIO``/2, they need different device sizes, levels and metal widths.
+     - serious
+     - ``doc/linedrv.md`` fixes it. Each output drives its own 75 ohm line, terminated at the far
+       end by 75 ohm to ``VSS`` (single-ended, one for each output). This follows the simulation
+       deck of *A Low Ground Bounce CMOS Off-Chip Driver Design* (appendix netlist), where both
+       terminations return to the negative supply. The sign-off fixture and both drivers'
+       benches must use this termination.
+     - Not built yet. The drivers, their fixture and their benches come with the driver study
+       (step 10). The case is held by the row ``brief:issue6:termination-return`` in
+       ``signoff/pending``.
