@@ -6,7 +6,9 @@ GDS := $(foreach cell,$(CELLS),build/gds/corvane_$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/corvane_$(cell).lef) build/lef/corvane_site.lef
 LIBRARY := corvane/__init__.py corvane/template.py corvane/devices.py corvane/draw.py tech/template.toml
 
+SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
+export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
 .PHONY: all venv cells lef views pictures test pytest signoff pending clean
 
@@ -40,8 +42,11 @@ views: lef
 pictures: cells | venv
 	$(PYTHON) corvane/picture.py build/gds/corvane_inv_2.gds doc/cells/corvane_inv_2.png
 
-# What CI runs
-test: all pytest signoff pending
+# What CI runs, each stage timed
+test: | venv
+	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory pytest
+	time $(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: | venv
 	$(PYTHON) -m pytest -q tests
