@@ -3,10 +3,11 @@ Design review findings
 
 This table follows each finding of the plan's design review (R1 to R13) and two later cases (S1
 and S2) through to the fix and to the test or run that covers it. Where the cover is not built
-yet, the row names the step of the order of work in Corvane architecture that will build it.
+yet, the row names the step of the plan's order of work (Corvane architecture, Order of work)
+that will build it.
 
-S1 and S2 came from a second reading of the plan. Both held, and their fixes are now part of the
-plan.
+S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the
+project's own ``README.md`` and ``doc/linedrv.md``.
 
 .. list-table::
    :header-rows: 1
@@ -119,14 +120,17 @@ plan.
      - serious
      - The height of 5.46 um was chosen from stick diagrams of ``dfrbp_1`` and ``mux2_1`` in
        ``doc/template.md``. At this height the middle channel between the NMOS and PMOS gate-pad
-       rows holds 5 Metal1 tracks at the minimum pitch of 0.34 um. ``dfrbp_1`` needs about 5 (the
-       two clock phases, ``RESET_B`` and two local nets) and ``mux2_1`` about 3. Sequential cells
+       rows holds 5 Metal1 tracks at the minimum pitch of 0.34 um. ``dfrbp_1`` needs 5 at its
+       busiest cut (the two clock phases, ``RESET_B`` and the master latch's ``net6`` and
+       ``net4``) and ``mux2_1`` needs 4. Sequential cells
        may use short Metal2 jumpers under OBS where Metal1 cannot close. The count differs from
        the figure in the plan's design review. In this template the gate pads sit outside the two
        middle ring segments and Metal1 runs over them, so a 5.04 um row would have held 4 tracks
        rather than about one. That height was still rejected because ``dfrbp_1`` needs 5.
      - Not built yet. ``dfrbp_1`` drawn at 5.46 um without a change of height (step 7) is the
-       check that the height holds.
+       check that the height holds. The stick diagram of ``mux2_1`` also shows ``S`` and ``Sb``
+       crossing full-channel straps, which Metal1 alone cannot close in a combinational cell. That
+       risk is the row ``brief:risk:mux2_1-crossing`` in ``signoff/pending``.
    * - R12
      - The line driver draws about 25 to 30 mA at all times, and the kit allows 1 mA per um of
        Metal1 and 0.4 mA per Via1 cut. Wiring at template widths would be some 30 times too

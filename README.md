@@ -57,4 +57,5 @@ No release is cut while `signoff/pending` holds a row. A release also needs `SIG
 `make corners` (all seven corners of `signoff/corvane_corners.toml`) on the release commit itself,
 with every corner's Liberty rebuilt from the current layouts and compared with the committed copy.
 CI runs only `tt_1p20V_25C` and `ss_1p08V_125C`, so the corners at -40 C and the fast corners would
-otherwise go stale after any later cell edit. `make corners` is not built yet.
+otherwise go stale after any later cell edit. For the same reason `make corners` runs again after
+the line drivers are drawn. It is not built yet.

@@ -1,0 +1,156 @@
+# Row template
+
+Every Corvane row cell is drawn on one template, kept in `tech/template.toml` and read by the
+layout library (`corvane/draw.py`), the LEF writer and, later, the latch-up rules, the platform
+writer and the datasheets. The row is 5.46 um high (13 Metal1 tracks of 0.42 um) on
+`CorvaneSite`, which is 0.48 um wide like the kit's `CoreSite`, so Metal2 tracks at a 0.48 um
+pitch with a 0.24 um offset reach every pin. `corvane/template.py` checks each value against the
+rule that fixes it whenever the template is loaded, and refuses the file otherwise.
+
+![corvane_inv_2](cells/corvane_inv_2.png)
+
+The picture is `corvane_inv_2` rendered from `build/gds/corvane_inv_2.gds` by
+`corvane/picture.py` (`make pictures`). The NMOS pair sits in the open window of the P+ ring at the
+bottom, the PMOS pair inside the N+ ring in the NWell at the top, and the input (`A`) and output
+(`Y`) straps cross both middle ring segments on Metal1.
+
+## The vertical stack
+
+All values are in um, with y measured from the cell's bottom edge. The rings, rails and NWell are
+the same in every cell, and cells differ only inside them.
+
+| y | shape | value in `tech/template.toml` | rule that fixes it |
+|---|---|---|---|
+| -0.22 to 0.22 | `VSS` rail (Metal1) | `rail_width = 0.44` | covers the band Cont; M1.b (0.18) to the device Metal1 at 0.55 |
+| -0.15 to 0.15 | P+ ring band, shared with the flipped row | `ring.p_band` | `ring_width` = Cnt.a + 2 Cnt.c = 0.30 |
+| -0.18 to 0.18 | pSD band | `psd.band` | pSD.c1 (0.03) around the band, pSD.j (0.30) to the NMOS gate |
+| 0.48 to 1.22 | NMOS Activ (0.74 um fingers) | `devices.nmos` | pSD.j above the band |
+| 1.38 to 1.54 | NMOS gate Cont on a GatPoly bar (1.31 to 1.61) | `devices.n_gate_cont` | Cnt.e (0.14) to the NMOS Activ, M1.b to the source and drain Metal1 |
+| 1.65 to 2.01 | pSD middle band | `psd.middle` | pSD.c1 around the middle ring, pSD.j (0.30) to the NMOS gate, pSD.a |
+| 1.68 to 1.98 | P+ ring middle segment | `ring.p_middle` | Gat.d (0.07) from the GatPoly bar, whose top is Cnt.d (0.07) above its Cont |
+| 2.22 | NWell lower edge | `nwell.bottom` | NW.f (0.24) from the P+ ring |
+| 2.46 to 2.76 | N+ ring middle segment | `ring.n_middle` | NW.e (0.24) inside the NWell edge |
+| 2.79 to 5.28 | pSD window over the PMOS | `psd.window` | pSD.d1 (0.03) from both N+ ring segments, pSD.i (0.30) around the PMOS gate |
+| 3.54 to 3.70 | PMOS gate Cont on a GatPoly bar (3.47 to 3.77) | `devices.p_gate_cont` | Gat.d from the N+ ring, Cnt.e to the PMOS Activ |
+| 3.86 to 4.98 | PMOS Activ (1.12 um fingers) | `devices.pmos` | Cnt.e and M1.b from the gate pad |
+| 5.31 to 5.61 | N+ ring band, shared with the flipped row | `ring.n_band` | `ring_width`, centred on the top edge |
+| 5.24 to 5.68 | `VDD` rail (Metal1) | `rail_width` | as `VSS` |
+| 5.85 | NWell upper edge | `nwell.top` | NW.e above the N+ band |
+
+The least distance from NMOS Activ to PMOS Activ is `n_to_p_min = 2.64` (3.86 - 1.22). The
+template refuses any other value, because our latch-up rule LU3 will take it as its limit.
+
+## The horizontal frame
+
+| value | meaning | rule that fixes it |
+|---|---|---|
+| `ring_sides = "shared"` | Vertical ring segments (0.30 wide) are centred on each cell edge and shared with the neighbour. | Abutment: a neighbour's segment lands exactly on this one. |
+| `ring.cont_offset = 0.24` | Cont on the top and bottom bands sit at x = 0.24 + 0.48 k, one per site. | A flipped neighbour's Cont land exactly on them, so CntB.a1, CntB.b and CntB.b2 never see a merged bar. |
+| `psd.column = 0.18` | pSD edge columns reach 0.18 on each side of the cell edge. | pSD.c1 around the 0.15 half-width of the P+ side segment. |
+| `psd.window_inset = 0.18` | The PMOS pSD window starts 0.18 inside each cell edge. | pSD.d1 (0.03) from the N+ side segment. |
+| `nwell.side = 0.39` | NWell reaches 0.39 past each cell edge. | NW.e (0.24) around the N+ side segment. |
+
+A one-site cell cannot hold two side segments, because they would leave a 0.18 gap (Act.b needs
+0.21). `corvane_tap` therefore fills each ring area with solid tie Activ and a Cont column at
+x = 0.24. It is also the row filler until `corvane_fill` exists, so that no one-site gap leaves two
+NWell edges 0.48 apart (NW.b needs 0.62).
+
+## Pins and routing tracks
+
+Signal pins are vertical Metal1 straps that cross the middle channel, the free Metal1 between the
+two gate-pad rows. The channel's wire edges run from 1.72 to 3.36 (M1.b from each pad row). It
+carries the pin tracks at y = 2.10, 2.52 and 2.94 on the 0.42 um Metal1 grid (`tracks.pins`), and
+every strap sits on a Metal2 track at x = 0.24 + 0.48 k. Metal1 may cross the ring segments, but
+GatPoly never does, so every gate shared by an NMOS and a PMOS is joined on Metal1 across both
+middle segments, as `A` is in the picture above.
+
+## Choosing the height
+
+The height was set from the two cells with the most internal wiring, `dfrbp_1` and `mux2_1`, not
+from the inverter. Because GatPoly never crosses a ring, every shared gate and every output is a
+vertical Metal1 strap through the middle channel, and every net that runs along the cell needs a
+horizontal Metal1 track in the same channel. The stick diagrams below use the kit's schematics
+(transistor names as in `sg13g2_stdcell`). Columns are numbered from the left, each holding one
+NMOS below and one PMOS above. A `.5` position is a shared source or drain between two columns.
+The count at each cut is the number of nets whose columns lie on both sides of it.
+
+`dfrbp_1` (34 transistors):
+
+```
+ column   1    2    3    4    5    6    7    8    9    10   11   12   13   14   15   16   17
+ PMOS     MP2  MP3  MP0  MP1  MP4  MP6  MP5  MP7  MP8  MP9  MP11 MP10 MP12 MP13 MP14 MP15 MP16
+ P gate   CLK  ckn  RB   D    ckp  ckn  n4   RB   n6   ckn  ckp  n2   n5   RB   n5   n5   n1
+ ======================================== middle channel ========================================
+ track    ckn------------------------------------------------ckn
+ track         ckp-------------------------------------------ckp
+ track              RB-----------------------RB---------------------------------RB
+ track                                  n6------------n6--n6
+ track                                       n4--------n4
+ track                                                                 n5----n5--------n5---n5
+ track                                                                      n2---n2
+ ================================================================================================
+ N gate   CLK  ckn  RB   D    ckn  ckp  n4   RB   n6   ckp  ckn  n2   n5   RB   n5   n5   n1
+ NMOS     MN2  MN3  MN1  MN0  MN4  MN5  MN6  MN7  MN8  MN9  MN10 MN11 MN12 MN13 MN14 MN15 MN16
+
+ cut      1|2 2|3 3|4 4|5 5|6 6|7 7|8 8|9 9|10 10|11 11|12 12|13 13|14 14|15 15|16 16|17
+ tracks    1   2   2   3   3   4   5   5   3    3     2     3     2     1     1     1
+```
+
+(`ckn` is `clkneg`, `ckp` is `clkpos`, `RB` is `RESET_B`, `n4` is `net4` and so on.) The two
+clock phases and `RESET_B` run the length of the master latch, and the master latch adds its
+storage node `net6` and its output `net4` in the same span. The busiest cuts (7|8 and 8|9) need
+five tracks. Every horizontal net here also passes full-channel straps (the `D` and `RESET_B` gates,
+for example), and a single Metal1 layer cannot cross them, so these crossings take the short
+Metal2 jumpers under OBS that the plan allows in sequential cells.
+
+`mux2_1` (12 transistors):
+
+```
+ column   1      2      3      4      5      6
+ PMOS     MP0    MP4    MP1    MP3    MP2    MP5
+ gate     S      A1     S      Sb     A0     n6
+ track    S------------S
+ track           Sb-----------------Sb
+ track              n5------------n5               (PMOS stack MP3-MP4)
+ track                    n4-------------n4        (PMOS stack MP1-MP2)
+ track           n6---------------------------n6
+ NMOS     MN0    MN3    MN4    MN2    MN1    MN5
+
+ cut      1|2  2|3  3|4  4|5  5|6
+ tracks    2    4    4    2    1
+```
+
+The NMOS pairs (`MN4`-`MN3` and `MN2`-`MN1`) share their diffusion in this order, but the PMOS
+pairs do not, so `net4` and `net5` need tracks. The busiest cuts need four. The `S` and `Sb` runs
+cross the `A1` and `S` straps, which Metal1 alone cannot do in a combinational cell. That is an
+open risk for the `mux2_1` issue, listed as `brief:risk:mux2_1-crossing` in `signoff/pending`.
+
+The channel holds as many minimum-pitch wires (M1.a + M1.b = 0.34 um) as below.
+
+| height (um) | Metal1 tracks of 0.42 | channel wire edges (um) | wires at 0.34 pitch |
+|---|---|---|---|
+| 5.04 | 12 | 1.72 to 2.94 | 4 |
+| 5.46 | 13 | 1.72 to 3.36 | 5 |
+| 5.88 | 14 | 1.72 to 3.78 | 6 |
+
+5.46 um is the least height that gives `dfrbp_1` its five tracks, so it is the template's height.
+The design review expected about one track in a 5.04 um row. In this stack the gate pads sit
+outside the two middle ring segments and Metal1 runs over them, so 5.04 um would hold four. That
+still leaves `dfrbp_1` one short. The count is a paper estimate. It holds only once `dfrbp_1` is
+drawn without changing the height.
+
+## Building a cell
+
+A layout script asks `corvane/devices.py` for its transistors by kind, total W, L and finger count.
+The module runs one Magic process per cell in batch with the PDK's rc file and calls the
+generator through `magic::gencell_makecell`, the part of `magic::gencell` that builds the cell,
+because `magic::gencell` itself wants a layout window to place the instance in and has none under
+`-dnull`. The parameters include `doports 0` and `viasrc 0 viadrn 0 viagate 0`. The module then
+deletes every text shape, compares the drawn finger W, L and finger count with the request and
+with the generator's own minimum L and W, and fails on any error text or stderr line, because
+Magic reports generator faults and still exits with status 0. Devices are cached in
+`build/devices/` under their parameters, written under a temporary name and renamed into place.
+
+The script places the devices with klayout.db and draws the frame, gate bars, Cont, Metal1 wiring
+and the pins through `corvane/draw.py`. Only the top cell holds labels (Metal1 text purpose 8/25
+on a Metal1 pin shape 8/2).
