@@ -59,7 +59,7 @@ class Cell:
         corners = [t.dbu(v) for v in (x1, y1, x2, y2)]
         if corners[2] <= corners[0] or corners[3] <= corners[1]:
             raise DrawError(f"{self.name}: empty {layer} box {x1, y1, x2, y2}")
-        if any(c % t.dbu(t.grid) for c in corners):
+        if any(abs(v / t.grid - round(v / t.grid)) > 1e-6 for v in (x1, y1, x2, y2)):
             raise DrawError(f"{self.name}: {layer} box {x1, y1, x2, y2} is off the {t.grid} um grid")
         self.top.shapes(self.index[layer]).insert(db.Box(*corners))
 

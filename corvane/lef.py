@@ -95,8 +95,8 @@ def abstract(gds, cdl, tpl):
     ports, directions = pin_directions(cdl, cell.name)
 
     # size from the prBoundary
-    boundary = region(layout, cell, "prBoundary")
-    if boundary.count() != 1:
+    boundary = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER["prBoundary"])))
+    if boundary.count() != 1 or not boundary.is_box():
         raise LefError(f"{gds}: expected one prBoundary box")
     outline = boundary.bbox()
     if outline.left != 0 or outline.bottom != 0:
@@ -115,7 +115,7 @@ def abstract(gds, cdl, tpl):
     while not texts.at_end():
         shape = texts.shape()
         if shape.is_text():
-            point = shape.text.trans.disp
+            point = texts.trans() * db.Point(shape.text.trans.disp)
             spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             if pin_shapes.interacting(spot).is_empty():
                 raise LefError(f"{gds}: label {shape.text.string} is not on a Metal1 pin shape")
@@ -191,11 +191,12 @@ def main(argv=None):
         write(out / "corvane_site.lef", header("tech/template.toml") + site(tpl) + "\nEND LIBRARY\n")
     for name in args.cells:
         full = f"corvane_{name}"
-        gds = Path("build/gds") / f"{full}.gds"
-        cdl = Path("cells") / name / f"{full}.cdl"
+        gds = ROOT / "build" / "gds" / f"{full}.gds"
+        cdl = ROOT / "cells" / name / f"{full}.cdl"
         if not gds.is_file():
             raise LefError(f"{gds}: no such layout; build the cell first")
-        write(out / f"{full}.lef", header(gds.as_posix()) + abstract(gds, cdl, tpl) + "\nEND LIBRARY\n")
+        source = gds.relative_to(ROOT).as_posix()
+        write(out / f"{full}.lef", header(source) + abstract(gds, cdl, tpl) + "\nEND LIBRARY\n")
 
 
 if __name__ == "__main__":

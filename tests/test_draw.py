@@ -47,10 +47,11 @@ def test_whole_sites_pass():
 
 @pytest.mark.parametrize("corners, rule", [
     ((0.1234, 0, 0.50, 0.50), "off the 0.005 um grid"),
+    ((0.1004, 0, 0.50, 0.50), "off the 0.005 um grid"),
     ((0.50, 0, 0.50, 0.50), "empty Metal1 box"),
     ((0.50, 0, 0.40, 0.50), "empty Metal1 box"),
     ((0, 0.50, 0.50, 0.50), "empty Metal1 box"),
-], ids=["off grid", "zero width", "reversed x", "zero height"])
+], ids=["off grid", "under a nanometre off", "zero width", "reversed x", "zero height"])
 def test_bad_box_fails(corners, rule):
     cell = Cell("nokit_cell", 2.40)
     with pytest.raises(DrawError, match=rule):

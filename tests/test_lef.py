@@ -101,12 +101,12 @@ def test_inv_2_hand_calculation(inv_2):
     size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.MULTILINE).groups()
     print(f"SIZE {size[0]} BY {size[1]}, pins {found}")
 
-    # Gate area behind A is both devices' W times L
+    # Compare the A gate area with W times L of both devices
     gate = (1.48 + 2.24) * 0.13
     assert found["A"].get("ANTENNAGATEAREA") == f"{gate:.4f}" == "0.4836"
     assert "ANTENNAGATEAREA" not in found["Y"]
 
-    # Drain area behind Y is finger W times the 0.38 um drain between the two gates
+    # Compare the Y drain area with finger W times the 0.38 um drain between the gates
     drain = (0.74 + 1.12) * (0.51 - 0.13)
     assert found["Y"].get("ANTENNADIFFAREA") == f"{drain:.4f}"
     assert "ANTENNADIFFAREA" not in found["A"]
