@@ -24,8 +24,10 @@ def build(path=None):
     # place the transistors
     n_y = sum(t.nmos) / 2
     p_y = sum(t.pmos) / 2
-    cell.device("sg13_lv_nmos", 1.48, 0.13, 2, CENTRE, n_y)
-    cell.device("sg13_lv_pmos", 2.24, 0.13, 2, CENTRE, p_y)
+    cell.place([
+        ("sg13_lv_nmos", 1.48, 0.13, 2, CENTRE, n_y),
+        ("sg13_lv_pmos", 2.24, 0.13, 2, CENTRE, p_y),
+    ])
     n_metal = (t.nmos[0] + 0.07, t.nmos[1] - 0.07)
     p_metal = (t.pmos[0] + 0.07, t.pmos[1] - 0.07)
 
