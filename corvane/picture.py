@@ -9,6 +9,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0), (189, 4)}
+OUTLINED = {(14, 0), (31, 0), (189, 4)}
+HOLLOW = 1
 
 
 def render(gds, png, layer_file, width=900):
@@ -23,8 +25,13 @@ def render(gds, png, layer_file, width=900):
     layer = view.begin_layers()
     while not layer.at_end():
         props = layer.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN or (
-            props.source_layer, props.source_datatype) == (8, 25)
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in SHOWN or key == (8, 25)
+
+        # draw implant and well as outlines, so the devices under them stay readable
+        if key in OUTLINED:
+            props.dither_pattern = HOLLOW
+            props.width = 2
         view.set_layer_properties(layer, props)
         layer.next()
 
