@@ -167,8 +167,14 @@ def finish(device, raw_gds, limits, target):
     if drawn != wanted:
         raise DeviceError(f"{device.key}: drawn W/L/nf {drawn} differ from the request {wanted}")
 
+    return write_gds(layout, target)
+
+
+def write_gds(layout, target):
+    """Write a layout under a temporary name, then rename it into place."""
+    target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{device.key}.", suffix=".gds", dir=target.parent)
+    handle, temporary = tempfile.mkstemp(prefix=f".{target.stem}.", suffix=".gds", dir=target.parent)
     os.close(handle)
     try:
         layout.write(temporary)

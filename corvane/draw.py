@@ -1,7 +1,5 @@
 """Layout helpers for Corvane row cells."""
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -28,7 +26,6 @@ CONT = 0.16
 CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07
 M1_END = 0.05
-M1_WIDTH = 0.16
 POLY_ENCLOSURE = 0.07
 
 
@@ -81,7 +78,7 @@ class Cell:
         self.pins.setdefault(net, []).append((x1, y1, x2, y2))
 
     def gate_contact(self, x, y, poly_box):
-        """Cont on a GatPoly bar with its Metal1 pad; poly_box must enclose it."""
+        """GatPoly bar with one Cont; the caller draws the Metal1 over it."""
         self.box("GatPoly", *poly_box)
         self.cont(x, y)
 
@@ -177,15 +174,6 @@ class Cell:
 
     def write(self, path=None):
         """Write the GDS under a temporary name, then rename it into place."""
-        path = Path(path or GDS_DIR / f"{self.name}.gds")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{self.name}.", suffix=".gds", dir=path.parent)
-        os.close(handle)
-        try:
-            self.layout.write(temporary)
-            os.replace(temporary, path)
-        finally:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
+        path = device_cache.write_gds(self.layout, path or GDS_DIR / f"{self.name}.gds")
         print(f"wrote {path}")
         return path

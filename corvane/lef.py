@@ -11,16 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import template as template_module  # noqa: E402
+from corvane.draw import LAYERS as LAYER  # noqa: E402
 
-LAYER = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "prBoundary": (189, 4),
-}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLY = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -108,34 +100,31 @@ def abstract(gds, cdl, tpl):
         raise LefError(f"{gds}: width {width} is not a whole number of sites")
 
     # match each label to the Metal1 polygon under it
-    metal = region(layout, cell, "Metal1")
+    polygons = list(region(layout, cell, "Metal1").each())
     pin_shapes = region(layout, cell, "Metal1.pin")
     owner = {}
     texts = cell.begin_shapes_rec(layout.layer(*LAYER["Metal1.text"]))
     while not texts.at_end():
         shape = texts.shape()
         if shape.is_text():
+            net = shape.text.string
             point = texts.trans() * db.Point(shape.text.trans.disp)
             spot = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
             if pin_shapes.interacting(spot).is_empty():
-                raise LefError(f"{gds}: label {shape.text.string} is not on a Metal1 pin shape")
-            hits = [p for p in metal.each() if p.bbox().contains(point) and
-                    not db.Region(p).interacting(spot).is_empty()]
+                raise LefError(f"{gds}: label {net} is not on a Metal1 pin shape")
+            hits = [index for index, polygon in enumerate(polygons)
+                    if not db.Region(polygon).interacting(spot).is_empty()]
             if len(hits) != 1:
-                raise LefError(f"{gds}: label {shape.text.string} is on {len(hits)} Metal1 polygons")
-            for index, polygon in enumerate(metal.each()):
-                if polygon == hits[0]:
-                    previous = owner.get(index)
-                    if previous and previous != shape.text.string:
-                        raise LefError(f"{gds}: labels {previous} and {shape.text.string} share one wire")
-                    owner[index] = shape.text.string
+                raise LefError(f"{gds}: label {net} is on {len(hits)} Metal1 polygons")
+            if owner.get(hits[0], net) != net:
+                raise LefError(f"{gds}: labels {owner[hits[0]]} and {net} share one wire")
+            owner[hits[0]] = net
         texts.next()
     found = sorted(set(owner.values()))
     if found != sorted(ports):
         raise LefError(f"{gds}: labelled nets {found} differ from the schematic's ports {sorted(ports)}")
 
     # write the macro
-    polygons = list(metal.each())
     lines = [f"MACRO {cell.name}\n", "  CLASS CORE ;\n", "  ORIGIN 0 0 ;\n",
              f"  FOREIGN {cell.name} 0 0 ;\n", f"  SIZE {number(width)} BY {number(height)} ;\n",
              "  SYMMETRY X Y ;\n", f"  SITE {tpl.site_name} ;\n"]

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from corvane.draw import Cell, M1_END, CONT  # noqa: E402
+from corvane.draw import Cell, M1_END, CONT, POLY_ENCLOSURE  # noqa: E402
+from corvane.template import SD_METAL_INSET  # noqa: E402
 
 WIDTH = 2.40
 CENTRE = 1.20
@@ -28,17 +29,16 @@ def build(path=None):
         ("sg13_lv_nmos", 1.48, 0.13, 2, CENTRE, n_y),
         ("sg13_lv_pmos", 2.24, 0.13, 2, CENTRE, p_y),
     ])
-    n_metal = (t.nmos[0] + 0.07, t.nmos[1] - 0.07)
-    p_metal = (t.pmos[0] + 0.07, t.pmos[1] - 0.07)
+    n_metal = (t.nmos[0] + SD_METAL_INSET, t.nmos[1] - SD_METAL_INSET)
+    p_metal = (t.pmos[0] + SD_METAL_INSET, t.pmos[1] - SD_METAL_INSET)
 
     # join each pair of gate fingers with a GatPoly bar and contact it
     half = CONT / 2
     n_cont = sum(t.n_gate_cont) / 2
     p_cont = sum(t.p_gate_cont) / 2
-    cell.gate_contact(GATE_X, n_cont, (POLY_BAR[0], t.n_gate_cont[0] - 0.07,
-                                         POLY_BAR[1], t.n_gate_cont[1] + 0.07))
-    cell.gate_contact(GATE_X, p_cont, (POLY_BAR[0], t.p_gate_cont[0] - 0.07,
-                                         POLY_BAR[1], t.p_gate_cont[1] + 0.07))
+    for centre, span in ((n_cont, t.n_gate_cont), (p_cont, t.p_gate_cont)):
+        cell.gate_contact(GATE_X, centre, (POLY_BAR[0], span[0] - POLY_ENCLOSURE,
+                                           POLY_BAR[1], span[1] + POLY_ENCLOSURE))
 
     # tie both sources to their rails
     for x in (CENTRE - FINGER_PITCH, CENTRE + FINGER_PITCH):
