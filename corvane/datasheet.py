@@ -1,0 +1,336 @@
+"""Cell datasheets."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from corvane import tables  # noqa: E402
+from corvane.lef import SUPPLY, LefError, pin_directions  # noqa: E402
+from corvane.tables import TablesError  # noqa: E402
+
+KEYS = {"kit", "function", "drive"}
+NANOSECOND = 1e-9
+FEMTO = 1e-15
+PICOWATT = 1e-12
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+class Corner(NamedTuple):
+    name: str
+    kit: str
+    title: str
+
+
+class Figure(NamedTuple):
+    label: str
+    unit: str
+    ours: float
+    kit: float
+
+
+CORNERS = (Corner("tt_1p20V_25C", "typ_1p20V_25C", "Typical corner (tt, 1.20 V, 25 C)"),
+           Corner("ss_1p08V_125C", "slow_1p08V_125C", "Slow corner (ss, 1.08 V, 125 C)"))
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_folder():
+    return pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+
+
+def our_libraries(folder="lib"):
+    return {corner.name: Path(folder) / f"corvane_{corner.name}.lib" for corner in CORNERS}
+
+
+def kit_libraries():
+    return {corner.name: kit_folder() / "lib" / f"sg13g2_stdcell_{corner.kit}.lib" for corner in CORNERS}
+
+
+def shown(path):
+    path = Path(path).resolve()
+    if path.is_relative_to(ROOT):
+        return path.relative_to(ROOT).as_posix()
+    if path.is_relative_to(pdk_root().resolve()):
+        return "$PDK_ROOT/" + path.relative_to(pdk_root().resolve()).as_posix()
+    return str(path)
+
+
+LOADED = {}
+
+
+def parsed(path):
+    """Parse a Liberty file once per run, because the kit's take a second each."""
+    path = Path(path).resolve()
+    stamp = path.stat() if path.is_file() else None
+    key = (str(path), stamp and (stamp.st_mtime_ns, stamp.st_size))
+    if key not in LOADED:
+        LOADED[key] = tables.read(path)
+    return LOADED[key]
+
+
+def description(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such cell description")
+    try:
+        cell = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise DatasheetError(f"{path}: {err}")
+
+    # check keys and types
+    unknown = sorted(set(cell) - KEYS)
+    if unknown:
+        raise DatasheetError(f"{path}: unknown keys {unknown}")
+    if not isinstance(cell.get("kit"), str):
+        raise DatasheetError(f"{path}: kit must name the nearest kit cell")
+    function = cell.get("function", {})
+    if not isinstance(function, dict) or not all(isinstance(value, str) for value in function.values()):
+        raise DatasheetError(f"{path}: function must be a table of output = \"expression\"")
+    drive = cell.get("drive")
+    if drive is not None and (not isinstance(drive, (int, float)) or isinstance(drive, bool) or drive <= 0):
+        raise DatasheetError(f"{path}: drive must be a positive number")
+    return cell
+
+
+def macro_size(path, name):
+    """Width and height (um) of a MACRO of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such LEF file")
+    match = re.search(rf"^MACRO\s+{re.escape(name)}\s*\n(.*?)^END\s+{re.escape(name)}\s*$",
+                      path.read_text(), re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"{shown(path)}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.MULTILINE)
+    if not size:
+        raise DatasheetError(f"{shown(path)}: MACRO {name} has no SIZE")
+    try:
+        return float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise DatasheetError(f"{shown(path)}: MACRO {name} has a bad SIZE")
+
+
+def significant(value, digits=4):
+    if value == 0:
+        return "0"
+    rounded = float(f"{value:.{digits - 1}e}")
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(rounded))))
+    return f"{rounded:.{decimals}f}"
+
+
+def ratio(ours, kit, label):
+    if kit == 0:
+        raise DatasheetError(f"{label}: the kit's value is zero, so there is no ratio")
+    return f"{ours / kit:.3f}"
+
+
+def stated_load(library, name, arcs):
+    """Fourth load index shared by every table of a cell."""
+    loads = {tables.stated_point(tables.table(library, name, output, related, kind))[1]
+             for output, related in arcs for kind in tables.TIMING + tables.POWER}
+    if len(loads) != 1:
+        raise DatasheetError(f"{library.path}: the tables of {name} differ in their fourth load index {sorted(loads)}")
+    return loads.pop()
+
+
+def figures(name, kit_cell, inputs, ours, kit):
+    """Figures of a logic cell at the stated point, ours beside the kit's."""
+    our_units, kit_units = tables.units(ours), tables.units(kit)
+    arcs = tables.arcs(ours, name)
+    if not arcs:
+        raise DatasheetError(f"{ours.path}: cell {name} has a function but no timing arc")
+    slew = tables.STATED_SLEW * NANOSECOND / our_units["time"]
+    load = stated_load(ours, name, arcs)
+
+    # carry the point into the kit's units
+    kit_slew = slew * our_units["time"] / kit_units["time"]
+    kit_load = load * our_units["capacitance"] / kit_units["capacitance"]
+
+    def pair(output, related, kind):
+        return (tables.at(tables.table(ours, name, output, related, kind), slew, load),
+                tables.at(tables.table(kit, kit_cell, output, related, kind), kit_slew, kit_load))
+
+    def scaled(values, unit, size):
+        return values[0] * our_units[unit] / size, values[1] * kit_units[unit] / size
+
+    # read delays and transitions
+    found = []
+    labels = {"cell_rise": "Delay rise", "cell_fall": "Delay fall",
+              "rise_transition": "Transition rise", "fall_transition": "Transition fall"}
+    for output, related in arcs:
+        for kind, label in labels.items():
+            found.append(Figure(f"{label}, {related} to {output}", "ns",
+                                *scaled(pair(output, related, kind), "time", NANOSECOND)))
+
+    # read input capacitance
+    for pin in inputs:
+        values = []
+        for library, cell_name in ((ours, name), (kit, kit_cell)):
+            capacitance = tables.pin(library, cell_name, pin).get("capacitance")
+            if not isinstance(capacitance, (int, float)):
+                raise DatasheetError(f"{library.path}: pin {pin} of {cell_name} has no capacitance")
+            values.append(capacitance)
+        found.append(Figure(f"Input capacitance, {pin}", "fF", *scaled(values, "capacitance", FEMTO)))
+
+    # add rise and fall energy, in units of capacitance times voltage squared
+    our_energy = our_units["capacitance"] * our_units["voltage"] ** 2
+    kit_energy = kit_units["capacitance"] * kit_units["voltage"] ** 2
+    for output, related in arcs:
+        rise, fall = pair(output, related, "rise_power"), pair(output, related, "fall_power")
+        found.append(Figure(f"Internal energy, {related} to {output}, rise plus fall", "fJ",
+                            (rise[0] + fall[0]) * our_energy / FEMTO, (rise[1] + fall[1]) * kit_energy / FEMTO))
+
+    # read leakage
+    leakage = []
+    for library, cell_name in ((ours, name), (kit, kit_cell)):
+        group = tables.cell(library, cell_name)
+        total = group.get("cell_leakage_power")
+        if not isinstance(total, (int, float)):
+            raise DatasheetError(f"{library.path}: cell {cell_name} has no cell_leakage_power")
+        states = {}
+        for state in group.get_groups("leakage_power"):
+            when, value = state.get("when"), state.get("value")
+            if when is None or not isinstance(value, (int, float)):
+                raise DatasheetError(f"{library.path}: a leakage_power of {cell_name} lacks when or value")
+            if tables.text(when) in states:
+                raise DatasheetError(f"{library.path}: two leakage_power groups of {cell_name} share when {when}")
+            states[tables.text(when)] = value
+        leakage.append((total, states))
+    found.append(Figure("Leakage, cell", "pW",
+                        *scaled((leakage[0][0], leakage[1][0]), "leakage", PICOWATT)))
+    if sorted(leakage[0][1]) == sorted(leakage[1][1]):
+        for when in leakage[0][1]:
+            found.append(Figure(f"Leakage, state `{when.replace('|', chr(92) + '|')}`", "pW",
+                                *scaled((leakage[0][1][when], leakage[1][1][when]), "leakage", PICOWATT)))
+    return load * our_units["capacitance"] / FEMTO, found
+
+
+def figure_table(rows):
+    lines = ["| Figure | Unit | Corvane | Kit | Corvane / kit |", "|---|---|---:|---:|---:|"]
+    lines += [f"| {row.label} | {row.unit} | {significant(row.ours)} | {significant(row.kit)} | "
+              f"{ratio(row.ours, row.kit, row.label)} |" for row in rows]
+    return lines
+
+
+def build(name, out, ours=None, kit=None, cells=ROOT / "cells", lef=ROOT / "lef", kit_lef=None, command=None):
+    """Markdown datasheet of one cell."""
+    full = f"corvane_{name}"
+    ours = ours or our_libraries(ROOT / "lib")
+    kit = kit or kit_libraries()
+    kit_lef = kit_lef or kit_folder() / "lef" / "sg13g2_stdcell.lef"
+    command = command or f".venv/bin/python corvane/datasheet.py --out doc/cells {name}"
+    toml = Path(cells) / name / f"{full}.toml"
+    cdl = Path(cells) / name / f"{full}.cdl"
+    our_lef = Path(lef) / f"{full}.lef"
+    picture = Path(out) / f"{full}.png"
+
+    # read the cell's own files
+    cell = description(toml)
+    if not cdl.is_file():
+        raise DatasheetError(f"{cdl}: no such schematic")
+    ports, directions = pin_directions(cdl, full)
+    function = cell.get("function", {})
+    for output in function:
+        if directions.get(output) != "OUTPUT":
+            raise DatasheetError(f"{toml}: function names {output}, which is not an output of {cdl}")
+    our_size, kit_size = macro_size(our_lef, full), macro_size(kit_lef, cell["kit"])
+    if not picture.is_file():
+        raise DatasheetError(f"{picture}: no layout picture, render it with corvane/picture.py first")
+
+    # gather the figures of a logic cell
+    sources = [toml, cdl, our_lef]
+    corners = []
+    if function:
+        inputs = [pin for pin in ports if directions[pin] == "INPUT"]
+        for corner in CORNERS:
+            our_library, kit_library = parsed(ours[corner.name]), parsed(kit[corner.name])
+            corners.append((corner, our_library, kit_library,
+                            *figures(full, cell["kit"], inputs, our_library, kit_library)))
+            sources += [ours[corner.name]]
+    sources += [kit_lef] + [kit[corner.name] for corner, *_ in corners]
+
+    # write the title and function
+    names = [shown(path) for path in sources]
+    lines = [f"<!-- Generated by corvane/datasheet.py from {', '.join(names[:-1])} and {names[-1]}. "
+             f"Do not edit: run `{command}` and commit the result. -->", f"# {full}", ""]
+    if function:
+        equations = ", ".join(f"`{output} = {expression}`" for output, expression in function.items())
+        drive = f" with drive strength {cell['drive']}" if "drive" in cell else ""
+        lines.append(f"`{full}` computes {equations}{drive}. Its nearest kit cell is `{cell['kit']}`.")
+    else:
+        lines.append(f"`{full}` has no logic function, so it has no timing, energy or leakage figures. "
+                     f"Its nearest kit cell is `{cell['kit']}`.")
+
+    # list the pins
+    lines += ["", "## Pins", "", "| Pin | Direction | Use |", "|---|---|---|"]
+    for pin in ports:
+        use = SUPPLY.get(pin, "SIGNAL") if directions[pin] == "INOUT" else "SIGNAL"
+        lines.append(f"| `{pin}` | {directions[pin].lower()} | {use.lower()} |")
+
+    # compare the areas
+    lines += ["", "## Area", "", "| Cell | Width (um) | Height (um) | Area (um2) |", "|---|---:|---:|---:|"]
+    for cell_name, (width, height) in ((full, our_size), (cell["kit"], kit_size)):
+        lines.append(f"| `{cell_name}` | {significant(width)} | {significant(height)} | "
+                     f"{significant(width * height)} |")
+    our_area, kit_area = our_size[0] * our_size[1], kit_size[0] * kit_size[1]
+    lines += ["", f"Both areas are the SIZE of the cell's LEF macro. `{full}` takes "
+                  f"{ratio(our_area, kit_area, 'area')} times the area of `{cell['kit']}`."]
+
+    # show the layout
+    lines += ["", "## Layout", "", f"![{full} layout]({picture.name})"]
+
+    # tabulate the figures at each corner
+    if corners:
+        lines += ["", "## Timing, energy and leakage", "",
+                  "The Corvane figures come from the Liberty files that `make lib` writes, by running "
+                  "corvane/char on the netlist from `signoff extract`. Each figure is taken at an input slew "
+                  f"of {tables.STATED_SLEW} ns and at the fourth load index of the Corvane table. The kit's "
+                  "value is interpolated in the kit's own table at the same point."]
+        for corner, our_library, kit_library, load, rows in corners:
+            lines += ["", f"### {corner.title}", "",
+                      f"The figures are read from {shown(our_library.path)} and, for `{cell['kit']}`, from "
+                      f"{shown(kit_library.path)}, at a load of {significant(load)} fF.", ""]
+            lines += figure_table(rows)
+        lines += ["", "The kit's Liberty was characterised with the kit's buf_1 driving each input, which puts "
+                      "its tables up to 17 % above those of the same cell driven by a straight ramp, as the "
+                      "Corvane cells are. Until a like-for-like comparison exists, the delay ratios are biased "
+                      "in Corvane's favour.",
+                  "", "The kit's leakage figures include the gate current drawn from the input pin."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write Corvane cell datasheets")
+    parser.add_argument("--out", default="doc/cells", help="output folder, which also holds the pictures")
+    parser.add_argument("--lib", default="lib", help="folder of the Corvane Liberty files")
+    parser.add_argument("cells", nargs="+", help="cell folder names, such as inv_2")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    options = f"--out {shown(out)}" + ("" if args.lib == "lib" else f" --lib {shown(args.lib)}")
+
+    for name in args.cells:
+        command = f".venv/bin/python corvane/datasheet.py {options} {name}"
+        text = build(name, out, our_libraries(args.lib), command=command)
+        path = out / f"corvane_{name}.md"
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, TablesError, LefError) as err:
+        sys.exit(f"datasheet: {err}")

@@ -1,0 +1,157 @@
+"""Datasheet tests."""
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from corvane import datasheet
+from corvane.datasheet import DatasheetError
+from corvane.tables import TablesError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+OURS = {corner.name: CASES / "tables_case.lib" for corner in datasheet.CORNERS}
+KIT = {corner.name: CASES / "tables_kit_case.lib" for corner in datasheet.CORNERS}
+
+
+@pytest.fixture
+def out(tmp_path):
+    """Output folder holding a picture of each cell."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in ("inv_2", "tap"):
+        (folder / f"corvane_{name}.png").write_bytes(b"")
+    return folder
+
+
+def cell_folder(tmp_path, toml):
+    """Cells folder with inv_2's schematic and another description."""
+    folder = tmp_path / "source" / "inv_2"
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "inv_2" / "corvane_inv_2.cdl", folder)
+    shutil.copy(toml, folder / "corvane_inv_2.toml")
+    return folder.parent
+
+
+def row(text, label):
+    found = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
+    assert len(found) == 2, f"expected {label} at both corners"
+    return [item.strip() for item in found[0].strip("|").split("|")]
+
+
+def test_area_against_hand_calculation(out):
+    assert datasheet.macro_size(ROOT / "lef" / "corvane_inv_2.lef", "corvane_inv_2") == (2.4, 5.46)
+    kit_lef = datasheet.kit_folder() / "lef" / "sg13g2_stdcell.lef"
+    assert datasheet.macro_size(kit_lef, "sg13g2_inv_2") == (1.92, 3.78)
+
+    # 2.40 x 5.46 = 13.104 um2 against 1.92 x 3.78 = 7.2576 um2
+    text = datasheet.build("inv_2", out, OURS, KIT)
+    assert "| `corvane_inv_2` | 2.400 | 5.460 | 13.10 |" in text
+    assert "| `sg13g2_inv_2` | 1.920 | 3.780 | 7.258 |" in text
+    assert "takes 1.806 times the area of `sg13g2_inv_2`" in text
+    print("area 13.104 um2 against 7.2576 um2, ratio 1.806")
+
+
+def test_delay_ratio_is_ours_over_kit(out):
+    text = datasheet.build("inv_2", out, OURS, KIT)
+
+    # Ours: 0.31013 (rise) and 0.250731 ns (fall), the case's grid values at 0.3294 ns and 0.0648 pF.
+    # Kit stand-in: 0.02 + 0.40 s + 3.0 c + 1.0 s c = 0.367505 (rise) and
+    # 0.03 + 0.20 s + 2.0 c + 0.5 s c = 0.236150 ns (fall), interpolated on its own load grid.
+    # Kit over ours would give 1.185 and 0.942, swapped edges 1.313 and 0.682.
+    assert row(text, "Delay rise, A to Y") == ["Delay rise, A to Y", "ns", "0.3101", "0.3675", "0.844"]
+    assert row(text, "Delay fall, A to Y") == ["Delay fall, A to Y", "ns", "0.2507", "0.2362", "1.062"]
+    print("delay ratios 0.844 (rise) and 1.062 (fall)")
+
+
+def test_energy_capacitance_and_leakage(out):
+    text = datasheet.build("inv_2", out, OURS, KIT)
+
+    # 0.0037691 + 0.00335997 pJ against 0.0037236 + 0.0033589 pJ
+    assert row(text, "Internal energy, A to Y, rise plus fall")[2:] == ["7.129", "7.082", "1.007"]
+    assert row(text, "Input capacitance, A")[2:] == ["4.520", "5.670", "0.797"]
+    assert row(text, "Leakage, cell")[2:] == ["98.50", "150.0", "0.657"]
+    assert row(text, "Leakage, state `A&!Y`")[2:] == ["120.4", "200.0", "0.602"]
+    print("energy in fJ, capacitance in fF and leakage in pW")
+
+
+def test_kit_units_are_converted(out, tmp_path):
+    text = (CASES / "tables_kit_case.lib").read_text().replace('"1pW"', '"1nW"')
+    text = text.replace("cell_leakage_power : 150.0;", "cell_leakage_power : 0.15;")
+    path = tmp_path / "kit_nw.lib"
+    path.write_text(text.replace("value : 200.0;", "value : 0.2;").replace("value : 100.0;", "value : 0.1;"))
+    sheet = datasheet.build("inv_2", out, OURS, {name: path for name in KIT})
+    assert row(sheet, "Leakage, cell")[2:] == ["98.50", "150.0", "0.657"]
+    assert row(sheet, "Leakage, state `!A&Y`")[2:] == ["76.60", "100.0", "0.766"]
+    print("kit leakage in nW shown in pW")
+
+
+def test_leakage_states_need_the_same_when(out, tmp_path):
+    path = tmp_path / "kit_when.lib"
+    path.write_text((CASES / "tables_kit_case.lib").read_text().replace('"A&!Y"', '"A"'))
+    text = datasheet.build("inv_2", out, OURS, {name: path for name in KIT})
+    assert "Leakage, state" not in text
+    assert row(text, "Leakage, cell")[2:] == ["98.50", "150.0", "0.657"]
+    print("different when strings, cell leakage only")
+
+
+def test_tap_has_no_figures(out):
+    text = datasheet.build("tap", out, OURS, KIT)
+    print(text)
+    assert "## Timing" not in text and "| Figure |" not in text
+    assert "Leakage" not in text and "tables_case.lib" not in text
+    assert not re.search(r"\|\s*0(\.0*)?\s*\|", text)
+    assert "| `corvane_tap` | 0.4800 | 5.460 | 2.621 |" in text
+    assert "| `sg13g2_fill_1` | 0.4800 | 3.780 | 1.814 |" in text
+    assert "![corvane_tap layout](corvane_tap.png)" in text
+
+
+def test_generated_line_and_determinism(out):
+    first = datasheet.build("inv_2", out, OURS, KIT)
+    assert first.startswith("<!-- Generated by corvane/datasheet.py from cells/inv_2/corvane_inv_2.toml, ")
+    assert "run `.venv/bin/python corvane/datasheet.py --out doc/cells inv_2`" in first.splitlines()[0]
+    assert datasheet.build("inv_2", out, OURS, KIT) == first
+    print("generated line first, output repeatable")
+
+
+def test_missing_picture_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="corvane_inv_2.png: no layout picture"):
+        datasheet.build("inv_2", tmp_path, OURS, KIT)
+    print("refused without a picture")
+
+
+def test_missing_kit_cell_fails(out, tmp_path):
+    cells = cell_folder(tmp_path, CASES / "datasheet_kit_not_in_pdk.toml")
+    with pytest.raises(DatasheetError, match="no MACRO sg13g2_inv_3"):
+        datasheet.build("inv_2", out, OURS, KIT, cells=cells)
+    print("refused a kit cell the PDK lacks")
+
+
+@pytest.mark.parametrize("toml, text", [
+    ("datasheet_unknown_key.toml", r"unknown keys \['threshold'\]"),
+    ("datasheet_without_kit.toml", "kit must name"),
+    ("garbled.toml", "corvane_inv_2.toml: "),
+], ids=["unknown key", "no kit", "garbled"])
+def test_bad_description_fails(out, tmp_path, toml, text):
+    cells = cell_folder(tmp_path, CASES / toml)
+    with pytest.raises(DatasheetError, match=text):
+        datasheet.build("inv_2", out, OURS, KIT, cells=cells)
+    print(f"refused {toml}")
+
+
+def test_missing_liberty_fails(out, tmp_path):
+    with pytest.raises(TablesError, match="no such Liberty file"):
+        datasheet.build("inv_2", out, {name: tmp_path / "absent.lib" for name in OURS}, KIT)
+    with pytest.raises(TablesError, match="no cell sg13g2_inv_2"):
+        datasheet.build("inv_2", out, OURS, OURS)
+    print("refused a missing library and a kit library without the kit cell")
+
+
+def test_command_writes_the_tap(out, capsys):
+    datasheet.main(["--out", str(out), "tap"])
+    assert (out / "corvane_tap.md").read_text().startswith("<!-- Generated by corvane/datasheet.py")
+    printed = capsys.readouterr().out
+    assert "wrote" in printed
+    print(printed.strip())
