@@ -5,12 +5,17 @@ CELLS := inv_2 tap
 GDS := $(foreach cell,$(CELLS),build/gds/corvane_$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/corvane_$(cell).lef) build/lef/corvane_site.lef
 LIBRARY := corvane/__init__.py corvane/template.py corvane/devices.py corvane/draw.py tech/template.toml
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/corvane_$(cell).spice)
+CORNERS := tt_1p20V_25C ss_1p08V_125C
+LIB := $(foreach corner,$(CORNERS),build/lib/corvane_$(corner).lib)
+VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).v)
+CHAR := $(wildcard corvane/char/*.py) corvane/lef.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
-.PHONY: all venv cells lef views pictures test pytest signoff pending clean
+.PHONY: all venv cells lef extract lib views datasheets pictures test pytest signoff pending clean
 
 all: cells lef
 
@@ -36,22 +41,43 @@ lef: $(LEF)
 $(LEF) &: $(GDS) corvane/lef.py cells/*/*.cdl | venv
 	$(PYTHON) corvane/lef.py --out build/lef --site $(CELLS)
 
-views: lef
+# Extract every cell with signoff, the only netlist that is characterised
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.cdl)
+	signoff extract signoff/corvane.toml $(foreach cell,$(CELLS),corvane_$(cell))
+
+# Characterise at the CI corners into build/lib
+lib: $(LIB)
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHAR) signoff/corvane_corners.limits.toml | venv
+	$(PYTHON) -m corvane.char $(foreach corner,$(CORNERS),--corner $(corner)) $(CELLS)
+
+# Copy the built LEF and Liberty for a commit, then regenerate specify delays and datasheets from them
+views: lef lib
 	cp build/lef/*.lef lef/
+	cp $(LIB) lib/
+	$(MAKE) --no-print-directory datasheets
+
+datasheets: | venv
+	$(PYTHON) corvane/verilog.py --typical lib/corvane_tt_1p20V_25C.lib --corner lib/corvane_ss_1p08V_125C.lib $(VERILOG)
+	$(PYTHON) corvane/datasheet.py --out doc/cells $(CELLS)
 
 pictures: cells | venv
-	$(PYTHON) corvane/picture.py build/gds/corvane_inv_2.gds doc/cells/corvane_inv_2.png
+	$(foreach cell,$(CELLS),$(PYTHON) corvane/picture.py build/gds/corvane_$(cell).gds doc/cells/corvane_$(cell).png;)
 
 # What CI runs, each stage timed
 test: | venv
 	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory extract
+	time $(MAKE) --no-print-directory lib
 	time $(MAKE) --no-print-directory pytest
 	time $(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: | venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all lib
 	signoff run signoff/corvane.toml
 
 pending:

@@ -10,13 +10,14 @@ kit maps to Corvane by renaming its cells.
 The cells drawn so far are listed below. Everything else of the first release is a row of
 `signoff/pending`.
 
-| cell | function | size (um) | area (um2) | kit cell | kit area (um2) |
-|---|---|---|---|---|---|
-| `corvane_inv_2` | `Y = !A` | 2.40 x 5.46 | 13.10 | `sg13g2_inv_2` | 7.26 |
-| `corvane_tap` | ties only | 0.48 x 5.46 | 2.62 | `sg13g2_fill_1` | 1.81 |
+| cell | function | size (um) | area (um2) | kit cell | kit area (um2) | datasheet |
+|---|---|---|---|---|---|---|
+| `corvane_inv_2` | `Y = !A` | 2.40 x 5.46 | 13.10 | `sg13g2_inv_2` | 7.26 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
+| `corvane_tap` | ties only | 0.48 x 5.46 | 2.62 | `sg13g2_fill_1` | 1.81 | [corvane_tap](doc/cells/corvane_tap.md) |
 
-The areas are signoff's `area_um2` figures of the `signoff run signoff/corvane.toml` in
-`doc/ci-time.md`. `doc/template.md` gives the row template and the rule behind each value.
+Each area is the `SIZE` of the cell's LEF macro, ours from `lef/` and the kit's from the kit's
+`sg13g2_stdcell.lef`. The datasheets set timing, energy and leakage beside the kit cell's.
+`doc/template.md` gives the row template and the rule behind each value.
 
 ## Building and testing
 
@@ -25,21 +26,30 @@ You need the tools below on `PATH`, with `PDK_ROOT` pointing at the folder that 
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off (required) |
+| `signoff` | the project's sign-off (required), and `signoff extract` for the netlists that are characterised |
 | Magic | device generation (`sg13g2::sg13_lv_nmos` and the other generators) |
-| Python 3.11 with `venv` | layout scripts (klayout.db), LEF writer, tests |
+| ngspice 45 | characterisation, with the kit's models and OSDI files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
+| Python 3.11 with `venv` | layout scripts (klayout.db), LEF writer, characteriser, Liberty reading (`liberty-parser`), tests |
 | GNU make | the build |
 
 Two commands cover normal work:
 
 ```
 make          # builds every cell GDS under build/gds and its LEF under build/lef
-make test     # what CI runs: pytest, then signoff run signoff/corvane.toml, then prints signoff/pending
+make test     # what CI runs: layout, extraction, characterisation, pytest, signoff, then signoff/pending
 ```
 
-`make` creates `.venv` from `requirements.txt` on its first run. After a layout change, run
-`make views` and commit the LEF files it copies into `lef/`, because signoff's `rebuilt` check
-compares them with the ones just built. `make pictures` renders the layout pictures in `doc/cells/`.
+`make` creates `.venv` from `requirements.txt` on its first run. `make lib` extracts every cell
+with `signoff extract` and characterises the netlists at the two CI corners into
+`build/lib/corvane_tt_1p20V_25C.lib` and `build/lib/corvane_ss_1p08V_125C.lib`, using one
+ngspice process per arc table on every core. After a layout or characterisation change, run
+`make views` and commit what it writes: the LEF in `lef/` and the Liberty in `lib/` (signoff's
+`rebuilt` check compares both with the ones just built), the `specify` delays in each
+`cells/NAME/corvane_NAME.v`, and the datasheets in `doc/cells/`. `make pictures` renders the
+layout pictures that the datasheets show.
+
+Each cell's `cells/NAME/corvane_NAME.toml` gives its function, its drive (which scales the load
+axis of its tables) and the kit cell that its datasheet compares it with.
 
 `.ci/run` is the CI entry point. It installs what it uses and then runs `make test`.
 
@@ -47,7 +57,8 @@ compares them with the ones just built. `make pictures` renders the layout pictu
 
 `signoff` is a required tool, and it is the project's only sign-off. `signoff run
 signoff/corvane.toml` judges the drawn cells (kit DRC, abutment in every flip, LVS, extraction,
-LEF, originality), their models and the routed block. Only a last line of `SIGNOFF PASS` is
+LEF, originality), their Verilog and Liberty models at both CI corners (it simulates the
+extracted cells again and compares them with the tables), and the routed block. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
 also holds a `brief:` row for each cell, view, corner, rule and study not built yet.
 
