@@ -3,9 +3,7 @@
 import argparse
 import math
 import os
-import re
 import sys
-import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -13,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import tables  # noqa: E402
+from corvane.cells import CellError, description, macro_size  # noqa: E402
 from corvane.lef import SUPPLY, LefError, pin_directions  # noqa: E402
 from corvane.tables import TablesError  # noqa: E402
 
-KEYS = {"kit", "function", "drive"}
 NANOSECOND = 1e-9
 FEMTO = 1e-15
 PICOWATT = 1e-12
@@ -79,48 +77,6 @@ def parsed(path):
     if key not in LOADED:
         LOADED[key] = tables.read(path)
     return LOADED[key]
-
-
-def description(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such cell description")
-    try:
-        cell = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise DatasheetError(f"{path}: {err}")
-
-    # check keys and types
-    unknown = sorted(set(cell) - KEYS)
-    if unknown:
-        raise DatasheetError(f"{path}: unknown keys {unknown}")
-    if not isinstance(cell.get("kit"), str):
-        raise DatasheetError(f"{path}: kit must name the nearest kit cell")
-    function = cell.get("function", {})
-    if not isinstance(function, dict) or not all(isinstance(value, str) for value in function.values()):
-        raise DatasheetError(f"{path}: function must be a table of output = \"expression\"")
-    drive = cell.get("drive")
-    if drive is not None and (not isinstance(drive, (int, float)) or isinstance(drive, bool) or drive <= 0):
-        raise DatasheetError(f"{path}: drive must be a positive number")
-    return cell
-
-
-def macro_size(path, name):
-    """Width and height (um) of a MACRO of a LEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such LEF file")
-    match = re.search(rf"^MACRO\s+{re.escape(name)}\s*\n(.*?)^END\s+{re.escape(name)}\s*$",
-                      path.read_text(), re.MULTILINE | re.DOTALL)
-    if not match:
-        raise DatasheetError(f"{shown(path)}: no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.MULTILINE)
-    if not size:
-        raise DatasheetError(f"{shown(path)}: MACRO {name} has no SIZE")
-    try:
-        return float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise DatasheetError(f"{shown(path)}: MACRO {name} has a bad SIZE")
 
 
 def significant(value, digits=4):
@@ -332,5 +288,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (DatasheetError, TablesError, LefError) as err:
+    except (CellError, DatasheetError, TablesError, LefError) as err:
         sys.exit(f"datasheet: {err}")

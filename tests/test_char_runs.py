@@ -110,3 +110,12 @@ def test_error_text_fails_a_run(tmp_path):
     folder = spice.prepare(tmp_path)
     with pytest.raises(spice.SpiceError):
         spice.run(folder, "bad", "* bad deck\nr1 a 0\n.control\nop\nquit\n.endc\n.end\n")
+
+
+def test_short_settle_time_fails(tmp_path):
+    print("a run that ends before the output settles")
+    job = switch_job(True)
+    fast = jobs.Cell(job.cell.name, job.cell.netlist, ["A"], ["Y"], job.cell.supplies, drive=1000.0)
+    job = jobs.TableJob(fast, job.corner, "Y", "A", True, False, (), (20e-12,), (FARADS,))
+    with pytest.raises(measure.MeasureError, match="did not settle"):
+        job.run(spice.prepare(tmp_path))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from corvane import datasheet
+from corvane import cells, datasheet
+from corvane.cells import CellError
 from corvane.datasheet import DatasheetError
 from corvane.tables import TablesError
 
@@ -42,9 +43,9 @@ def row(text, label):
 
 
 def test_area_against_hand_calculation(out):
-    assert datasheet.macro_size(ROOT / "lef" / "corvane_inv_2.lef", "corvane_inv_2") == (2.4, 5.46)
+    assert cells.macro_size(ROOT / "lef" / "corvane_inv_2.lef", "corvane_inv_2") == (2.4, 5.46)
     kit_lef = datasheet.kit_folder() / "lef" / "sg13g2_stdcell.lef"
-    assert datasheet.macro_size(kit_lef, "sg13g2_inv_2") == (1.92, 3.78)
+    assert cells.macro_size(kit_lef, "sg13g2_inv_2") == (1.92, 3.78)
 
     # 2.40 x 5.46 = 13.104 um2 against 1.92 x 3.78 = 7.2576 um2
     text = datasheet.build("inv_2", out, OURS, KIT)
@@ -124,7 +125,7 @@ def test_missing_picture_fails(tmp_path):
 
 def test_missing_kit_cell_fails(out, tmp_path):
     cells = cell_folder(tmp_path, CASES / "datasheet_kit_not_in_pdk.toml")
-    with pytest.raises(DatasheetError, match="no MACRO sg13g2_inv_3"):
+    with pytest.raises(CellError, match="no MACRO sg13g2_inv_3"):
         datasheet.build("inv_2", out, OURS, KIT, cells=cells)
     print("refused a kit cell the PDK lacks")
 
@@ -136,7 +137,7 @@ def test_missing_kit_cell_fails(out, tmp_path):
 ], ids=["unknown key", "no kit", "garbled"])
 def test_bad_description_fails(out, tmp_path, toml, text):
     cells = cell_folder(tmp_path, CASES / toml)
-    with pytest.raises(DatasheetError, match=text):
+    with pytest.raises(CellError, match=text):
         datasheet.build("inv_2", out, OURS, KIT, cells=cells)
     print(f"refused {toml}")
 

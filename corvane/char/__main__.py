@@ -4,13 +4,13 @@ import argparse
 import concurrent.futures
 import os
 import queue
-import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from corvane.cells import CellError, description, macro_size
 from corvane.char import jobs, liberty, logic, measure, spice
 from corvane.lef import LefError, pin_directions
 
@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[2]
 SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)
 LIGHTEST = 0.001e-12
 LOADS_PER_DRIVE = (0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
-CELL_KEYS = {"kit", "drive", "function"}
 SUPPLIES = {"VDD": 1.0, "VSS": 0.0}
 SOURCE = "corvane/char (python -m corvane.char) from the netlists of signoff extract"
 
@@ -45,27 +44,12 @@ def loads(drive):
     return (LIGHTEST, *(drive * load for load in LOADS_PER_DRIVE))
 
 
-def area(lef, name):
-    if not lef.is_file():
-        raise CharError(f"{lef}: no LEF; run make lef first")
-    match = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE ([\d.]+) BY ([\d.]+) ;", lef.read_text(), re.S)
-    if not match:
-        raise CharError(f"{lef}: no SIZE for {name}")
-    return float(match.group(1)) * float(match.group(2))
-
-
 def describe(folder_name, extracted, lef_folder):
     """The cell's pins, function, drive, netlist and area."""
     name = f"corvane_{folder_name}"
     folder = ROOT / "cells" / folder_name
     path = folder / f"{name}.toml"
-    try:
-        settings = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: {error}") from None
-    unknown = set(settings) - CELL_KEYS
-    if unknown:
-        raise CharError(f"{path}: unknown keys {sorted(unknown)}")
+    settings = description(path)
     ports, directions = pin_directions(folder / f"{name}.cdl", name)
     inputs = [port for port in ports if directions[port] == "INPUT"]
     outputs = [port for port in ports if directions[port] == "OUTPUT"]
@@ -75,12 +59,11 @@ def describe(folder_name, extracted, lef_folder):
     functions = {pin: logic.Function(text) for pin, text in settings.get("function", {}).items()}
     if sorted(functions) != sorted(outputs):
         raise CharError(f"{path}: functions for {sorted(functions)}, but the outputs are {sorted(outputs)}")
-    drive = float(settings.get("drive", 1))
-    if drive <= 0:
-        raise CharError(f"{path}: drive must be positive")
     cell = jobs.Cell(name, str(Path(extracted) / f"{name}.spice"), inputs, outputs,
-                     {port: SUPPLIES[port] for port in ports if port in SUPPLIES}, drive, functions)
-    return cell, area(Path(lef_folder) / f"{name}.lef", name)
+                     {port: SUPPLIES[port] for port in ports if port in SUPPLIES},
+                     float(settings.get("drive", 1)), functions)
+    width, height = macro_size(Path(lef_folder) / f"{name}.lef", name)
+    return cell, width * height
 
 
 def plan(cell, corner):
@@ -229,6 +212,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (CharError, LefError, logic.LogicError, measure.MeasureError, spice.SpiceError,
+    except (CellError, CharError, LefError, logic.LogicError, measure.MeasureError, spice.SpiceError,
             liberty.LibertyError) as error:
         sys.exit(f"char: {error}")
