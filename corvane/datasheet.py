@@ -251,8 +251,10 @@ def build(name, out, ours=None, kit=None, cells=ROOT / "cells", lef=ROOT / "lef"
     # tabulate the figures at each corner
     if corners:
         lines += ["", "## Timing, energy and leakage", "",
-                  "The Corvane figures come from the Liberty files that `make lib` writes, by running "
-                  "corvane/char on the netlist from `signoff extract`. Each figure is taken at an input slew "
+                  "The Corvane figures come from the committed Liberty files, which `make views` copies from "
+                  "the run of `make lib` (corvane/char on the netlist from `signoff extract`, with a straight-ramp "
+                  "input). Every CI run characterises the cells again and signoff's `rebuilt` check holds the "
+                  "committed files to within 1 % of the new ones. Each figure is taken at an input slew "
                   f"of {tables.STATED_SLEW} ns and at the fourth load index of the Corvane table. The kit's "
                   "value is interpolated in the kit's own table at the same point."]
         for corner, our_library, kit_library, load, rows in corners:

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table follows each finding of the plan's design review (R1 to R13) and two later cases (S1
-and S2) through to the fix and to the test or run that covers it. Where the cover is not built
+This table follows each finding of the plan's design review (R1 to R13), the findings of its
+review after the first landing (R14 to R20) and two later cases (S1 and S2) through to the fix and
+to the test or run that covers it. Where the cover is not built
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work)
 that will build it.
 
@@ -95,8 +96,11 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - The whole CI run is held to about 100 CPU minutes, with a budget for each stage.
        Characterisation runs one ngspice process per arc with an ``alter`` loop and finds 4 by 4
        constraint tables by bisection with a fixed step count. Every fault has a cheap build.
-     - ``doc/ci-time.md`` holds the wall and CPU time of each stage for this landing.
-       Characterisation is not built yet, and its time is measured against its budget in step 2.
+     - ``doc/ci-time.md`` holds the wall and CPU time of each stage, measured again by every
+       landing on its own last commit, with a 2-core run under ``taskset``. ``corvane/char`` runs
+       one ngspice process for each arc table and side state (49 transients in an ``alter`` loop)
+       and one for each cell's leakage. Its CPU time for each cell and corner is in the same file.
+       Constraint tables do not exist yet, because no sequential cell is drawn.
    * - R9
      - Some steps (the seven first-release cells in one issue, the whole driver study in another)
        were far larger than one three-hour issue.
@@ -148,6 +152,57 @@ project's own ``README.md`` and ``doc/linedrv.md``.
        ``tb/pending``, restricts the rows.
      - The signoff ``lock`` check passes in this landing with the project's ordinary rows in
        ``signoff/pending``.
+   * - R14
+     - A ring tie drawn as a Cont on each middle segment, strapped to its rail on Metal1, has no
+       legal place in ``dfrbp_1``, where the stick diagram carries 2 to 5 horizontal nets.
+     - serious
+     - A ring tie is an internal ring column of Activ through the device row, which blocks no
+       channel track. Columns stand at most 14 sites apart.
+     - Not built yet. ``dfrbp_1`` drawn with its ties, clean in the kit's deck and in LU6 (step 7).
+   * - R15
+     - The kit's Liberty was characterised with a ``buf_1`` driving each input and sits up to 17 %
+       above a straight-ramp characterisation, so a kit block timed from it looks slower than it is.
+     - serious
+     - ``make compare`` times the kit's restricted block from Liberty that our characteriser writes
+       for the kit's cells. The whole-library run is labelled as timed on the kit's Liberty.
+     - Not built yet (step 6). Until then each datasheet states the bias beside its ratios to the
+       kit's Liberty, and ``brief:compare:kit`` stays in ``signoff/pending``.
+   * - R16
+     - Once ``fill`` and weaker buffers exist, synthesis may leave out ``tap``, ``inv_2`` or
+       ``buf_8``, and ``routed`` fails.
+     - serious
+     - The block's RTL instantiates every row cell by hand, under ``set_dont_touch`` after
+       ``global_connect``.
+     - Not built yet. signoff ``routed`` on every landing once the block exists (step 5).
+   * - R17
+     - LU6's site limits read off the kit's stepped growth were 15 and 19 sites. Measured exactly,
+       the N+ ring is 6.08 um from a Cont at 15 sites and the P+ ring 6.02 um at 19 sites.
+     - minor
+     - LU6 measures a path inside the ring Activ from the Cont edge against exactly 6.00 um. The
+       widest cell without a ring tie is 14 sites.
+     - Not built yet. LU6 cases at 14 and 15 sites come with the butted-tie step.
+   * - R18
+     - Delay, transition and input capacitance do not exist for a cell with no device or no input,
+       so comparing every figure of every cell fails or prints zeros.
+     - serious
+     - Each class of cell has its own list of figures: all for logic cells, area and leakage for
+       tie cells, area alone for cells with no device.
+     - ``tests/test_datasheet.py::test_tap_has_no_figures`` holds the datasheets to it. ``make
+       compare`` is not built yet (step 6).
+   * - R19
+     - The kit's LU.d and LU.d1 pass over abutted ties, so a ring segment far from any Cont passes
+       the kit's deck once butted cells exist.
+     - serious
+     - Our own rule LU6 bounds the reach of every ring.
+     - Not built yet. LU6 cases and a ``[[fault]]`` that removes a band Cont come with the
+       butted-tie step.
+   * - R20
+     - The five central cells hold no flip-flop, so a first block of an LFSR and a counter cannot
+       be built before ``dfrbp_1``.
+     - serious
+     - The central block is combinational (an adder and a comparator) timed against a virtual
+       clock. ``dfrbp_1`` adds registers to it later.
+     - Not built yet. signoff ``routed`` on the combinational block (step 5).
    * - S1
      - A release could ship with the five corners that CI does not run (the three at -40 C,
        ``ff_1p32V_125C`` and ``tt_1p20V_125C``) stale or never signed off. ``make corners`` runs
