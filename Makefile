@@ -9,7 +9,7 @@ EXTRACTED := $(foreach cell,$(CELLS),build/extracted/corvane_$(cell).spice)
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(foreach corner,$(CORNERS),build/lib/corvane_$(corner).lib)
 VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).v)
-CHAR := $(wildcard corvane/char/*.py) corvane/lef.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
+CHAR := $(wildcard corvane/char/*.py) corvane/cells.py corvane/lef.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
