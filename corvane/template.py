@@ -19,6 +19,8 @@ RULE = {
     "M1.a": 0.16,
     "M1.b": 0.18,
     "M1.c1": 0.05,
+    "M2.a": 0.20,
+    "M2.b": 0.21,
     "NW.e": 0.24,
     "NW.f": 0.24,
     "pSD.a": 0.31,
@@ -86,6 +88,31 @@ class Template:
         return [self.m2_offset + k * self.m2_pitch for k in range(self.sites(width))]
 
 
+KEYS = {
+    "": {"height", "site_name", "site_width", "grid", "rail_width", "ring_width", "ring_sides",
+         "n_to_p_min", "tracks", "ring", "nwell", "psd", "devices"},
+    "tracks": {"m1_pitch", "m2_pitch", "m2_offset", "pins"},
+    "ring": {"p_band", "p_middle", "n_middle", "n_band", "cont_offset"},
+    "nwell": {"bottom", "top", "side"},
+    "psd": {"band", "column", "middle", "window_inset", "window"},
+    "devices": {"nmos", "pmos", "n_gate_cont", "p_gate_cont"},
+}
+
+
+def _unknown_keys(data, where):
+    """Names in the file that the template does not define, so a misspelt key never loads silently."""
+    found = []
+    for table, known in KEYS.items():
+        values = data if not table else data.get(table)
+        if not isinstance(values, dict):
+            continue
+        for key in values:
+            if key not in known:
+                found.append(f"{table}.{key}" if table else key)
+    if found:
+        raise TemplateError(f"{where}: unknown key {', '.join(sorted(found))}")
+
+
 def _number(data, key, where):
     if key not in data:
         raise TemplateError(f"{where}: missing value '{key}'")
@@ -134,6 +161,7 @@ def parse(text, where="template"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise TemplateError(f"{where}: unreadable TOML ({err})") from None
+    _unknown_keys(data, where)
 
     tracks = _table(data, "tracks", where)
     ring = _table(data, "ring", where)
@@ -207,11 +235,13 @@ def check(t):
     need(abs(t.site_width - 0.48) < EPS, "site width must be 0.48 um")
     need(t.height > KIT_HEIGHT + EPS, f"height {t.height} must be above the kit's {KIT_HEIGHT}")
     need(_on_grid(t.height, t.m1_pitch), f"height {t.height} is not a multiple of {t.m1_pitch}")
-    values = [t.height, t.rail_width, t.ring_width, t.n_to_p_min, t.cont_offset,
+    values = [t.height, t.m2_pitch, t.m2_offset, t.rail_width, t.ring_width, t.n_to_p_min, t.cont_offset,
               t.nwell_bottom, t.nwell_top, t.nwell_side, t.psd_column, t.psd_window_inset,
               *t.pin_tracks, *t.p_band, *t.p_middle, *t.n_middle, *t.n_band, *t.psd_band,
               *t.psd_middle, *t.psd_window, *t.nmos, *t.pmos, *t.n_gate_cont, *t.p_gate_cont]
     need(all(_on_grid(v, t.grid) for v in values), "a value is off the 0.005 um grid")
+    need(abs(t.m2_pitch - t.site_width) < EPS, "Metal2 track pitch must be the site width (one track per site)")
+    need(abs(t.m2_offset - t.site_width / 2) < EPS, "Metal2 tracks must sit at the site centres")
     need(t.ring_sides == "shared", "ring_sides must be 'shared' (side columns centred on the cell edges)")
 
     # rings
@@ -226,14 +256,20 @@ def check(t):
     # rails
     need(t.rail_width >= RULE["Cnt.a"] - EPS, "rail_width below Cnt.a: the band Cont is not covered")
     need(t.rail_width / 2 + RULE["M1.b"] <= t.nmos[0] + SD_METAL_INSET + EPS,
-         "rail_width leaves no M1.b space to the device Metal1")
+         "rail_width leaves no M1.b space to the NMOS Metal1")
+    need(t.height - t.rail_width / 2 - RULE["M1.b"] >= t.pmos[1] - SD_METAL_INSET - EPS,
+         "rail_width leaves no M1.b space to the PMOS Metal1")
 
     # NMOS side of the stack
     need(t.psd_band[0] <= t.p_band[0] - RULE["pSD.c1"] + EPS and
          t.psd_band[1] >= t.p_band[1] + RULE["pSD.c1"] - EPS, "psd.band breaks pSD.c1 on the P+ band")
     need(t.nmos[0] >= t.psd_band[1] + RULE["pSD.j"] - EPS, "devices.nmos too near the pSD band (pSD.j)")
-    need(t.n_gate_cont[0] >= t.nmos[1] - SD_METAL_INSET + RULE["M1.b"] - EPS,
-         "devices.n_gate_cont: gate pad too near the source and drain Metal1 (M1.b)")
+    # the row below is flipped about y = 0, so its NMOS sits as far under the band as ours above
+    need(-t.psd_band[0] <= t.nmos[0] - RULE["pSD.j"] + EPS,
+         "psd.band too near the flipped row's NMOS (pSD.j)")
+    # the gate strap ends M1.c1 past its Cont
+    need(t.n_gate_cont[0] - RULE["M1.c1"] >= t.nmos[1] - SD_METAL_INSET + RULE["M1.b"] - EPS,
+         "devices.n_gate_cont: gate strap end too near the source and drain Metal1 (M1.b)")
     need(t.n_gate_cont[0] >= t.nmos[1] + RULE["Cnt.e"] - EPS, "devices.n_gate_cont breaks Cnt.e")
     need(abs(_width(t.n_gate_cont) - RULE["Cnt.a"]) < EPS, "devices.n_gate_cont must be one Cont high")
     need(t.p_middle[0] >= t.n_gate_cont[1] + RULE["Cnt.d"] + RULE["Gat.d"] - EPS,
@@ -242,6 +278,7 @@ def check(t):
     need(t.psd_middle[0] <= t.p_middle[0] - RULE["pSD.c1"] + EPS and
          t.psd_middle[1] >= t.p_middle[1] + RULE["pSD.c1"] - EPS, "psd.middle breaks pSD.c1")
     need(_width(t.psd_middle) >= RULE["pSD.a"] - EPS, "psd.middle below pSD.a")
+    need(t.psd_middle[1] <= t.n_middle[0] - RULE["pSD.d1"] + EPS, "psd.middle too near the N+ ring (pSD.d1)")
     need(t.psd_column >= t.ring_width / 2 + RULE["pSD.c1"] - EPS, "psd.column breaks pSD.c1 on the side columns")
     need(t.psd_window_inset >= t.psd_column - EPS, "psd.window_inset overlaps the edge columns")
     need(t.psd_window_inset >= t.ring_width / 2 + RULE["pSD.d1"] - EPS, "psd.window_inset breaks pSD.d1")
@@ -250,6 +287,9 @@ def check(t):
     need(t.nwell_bottom >= t.p_middle[1] + RULE["NW.f"] - EPS, "nwell.bottom too near the P+ ring (NW.f)")
     need(t.n_middle[0] >= t.nwell_bottom + RULE["NW.e"] - EPS, "ring.n_middle not enclosed by NWell (NW.e)")
     need(t.nwell_top >= t.n_band[1] + RULE["NW.e"] - EPS, "nwell.top does not enclose the N+ band (NW.e)")
+    # the row above is flipped about the top edge and brings its P+ ring with it
+    need(t.nwell_top <= 2 * t.height - t.p_middle[1] - RULE["NW.f"] + EPS,
+         "nwell.top too near the flipped row's P+ ring (NW.f)")
     need(t.nwell_side >= t.ring_width / 2 + RULE["NW.e"] - EPS, "nwell.side does not enclose the side columns (NW.e)")
 
     # PMOS side of the stack
@@ -257,8 +297,8 @@ def check(t):
     need(t.p_gate_cont[0] - RULE["Cnt.d"] >= t.n_middle[1] + RULE["Gat.d"] - EPS,
          "devices.p_gate_cont: gate head too near the N+ ring (Gat.d)")
     need(t.pmos[0] >= t.p_gate_cont[1] + RULE["Cnt.e"] - EPS, "devices.pmos breaks Cnt.e")
-    need(t.pmos[0] >= t.p_gate_cont[1] - SD_METAL_INSET + RULE["M1.b"] - EPS,
-         "devices.pmos: gate pad too near the source and drain Metal1 (M1.b)")
+    need(t.pmos[0] + SD_METAL_INSET >= t.p_gate_cont[1] + RULE["M1.c1"] + RULE["M1.b"] - EPS,
+         "devices.pmos: gate strap end too near the source and drain Metal1 (M1.b)")
     need(t.psd_window[0] >= t.n_middle[1] + RULE["pSD.d1"] - EPS, "psd.window too near the N+ ring (pSD.d1)")
     need(t.psd_window[0] <= t.pmos[0] - RULE["pSD.i"] + EPS, "psd.window does not enclose the PMOS gate (pSD.i)")
     need(t.psd_window[1] >= t.pmos[1] + RULE["pSD.i"] - EPS, "psd.window does not enclose the PMOS gate (pSD.i)")

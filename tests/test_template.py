@@ -66,20 +66,24 @@ LIMITS = [
      "band Cont must sit at the site centres", None),
     ("rail Cnt.a", {"rail_width": 0.155},
      "rail_width below Cnt.a", {"rail_width": 0.16}),
-    ("rail M1.b", {"rail_width": 0.745},
-     "rail_width leaves no M1.b space to the device Metal1", {"rail_width": 0.74}),
+    ("rail M1.b NMOS", {"rail_width": 0.745},
+     "rail_width leaves no M1.b space to the NMOS Metal1", {"rail_width": 0.74}),
+    ("rail M1.b PMOS", {"devices.nmos": [0.49, 1.22], "rail_width": 0.745},
+     "rail_width leaves no M1.b space to the PMOS Metal1", {"devices.nmos": [0.49, 1.22], "rail_width": 0.74}),
     ("psd.band bottom pSD.c1", {"psd.band": [-0.175, 0.18]},
      "psd.band breaks pSD.c1 on the P+ band", None),
     ("psd.band top pSD.c1", {"psd.band": [-0.18, 0.175]},
      "psd.band breaks pSD.c1 on the P+ band", None),
     ("psd.band top pSD.j", {"psd.band": [-0.18, 0.185]},
      "devices.nmos too near the pSD band (pSD.j)", None),
+    ("psd.band bottom flipped pSD.j", {"psd.band": [-0.185, 0.18]},
+     "psd.band too near the flipped row's NMOS (pSD.j)", None),
     ("nmos bottom pSD.j", {"devices.nmos": [0.475, 1.22]},
      "devices.nmos too near the pSD band (pSD.j)", None),
+    ("n_gate_cont M1.b", {"devices.n_gate_cont": [1.375, 1.535]},
+     "devices.n_gate_cont: gate strap end too near the source and drain Metal1 (M1.b)", None),
     ("n_gate_cont Cnt.e", {"devices.n_gate_cont": [1.355, 1.515]},
-     "devices.n_gate_cont breaks Cnt.e", {"devices.n_gate_cont": [1.36, 1.52]}),
-    ("n_gate_cont M1.b", {"devices.n_gate_cont": [1.325, 1.485]},
-     "devices.n_gate_cont: gate pad too near the source and drain Metal1 (M1.b)", False),
+     "devices.n_gate_cont breaks Cnt.e", False),
     ("n_gate_cont height", {"devices.n_gate_cont": [1.38, 1.545]},
      "devices.n_gate_cont must be one Cont high", None),
     ("p_middle Cnt.d + Gat.d", {"devices.n_gate_cont": [1.385, 1.545]},
@@ -92,6 +96,8 @@ LIMITS = [
      "psd.middle breaks pSD.c1", None),
     ("psd.middle pSD.a", {"psd.middle": [1.70, 2.005]},
      "psd.middle below pSD.a", False),
+    ("psd.middle top pSD.d1", {"psd.middle": [1.65, 2.435]},
+     "psd.middle too near the N+ ring (pSD.d1)", {"psd.middle": [1.65, 2.43]}),
     ("psd.column pSD.c1", {"psd.column": 0.175},
      "psd.column breaks pSD.c1 on the side columns", None),
     ("window_inset column", {"psd.column": 0.185, "psd.window_inset": 0.18},
@@ -104,6 +110,8 @@ LIMITS = [
      "ring.n_middle not enclosed by NWell (NW.e)", None),
     ("nwell.top NW.e", {"nwell.top": 5.845},
      "nwell.top does not enclose the N+ band (NW.e)", None),
+    ("nwell.top flipped NW.f", {"nwell.top": 8.705},
+     "nwell.top too near the flipped row's P+ ring (NW.f)", {"nwell.top": 8.70}),
     ("nwell.side NW.e", {"nwell.side": 0.385},
      "nwell.side does not enclose the side columns (NW.e)", None),
     ("p_gate_cont height", {"devices.p_gate_cont": [3.54, 3.705]},
@@ -111,10 +119,10 @@ LIMITS = [
     ("p_gate_cont Gat.d", {"tracks.pins": [2.10, 2.52], "devices.p_gate_cont": [2.895, 3.055]},
      "devices.p_gate_cont: gate head too near the N+ ring (Gat.d)",
      {"tracks.pins": [2.10, 2.52], "devices.p_gate_cont": [2.90, 3.06]}),
+    ("pmos M1.b", {"devices.pmos": [3.855, 4.98], "n_to_p_min": 2.635},
+     "devices.pmos: gate strap end too near the source and drain Metal1 (M1.b)", None),
     ("pmos Cnt.e", {"devices.pmos": [3.835, 4.98], "n_to_p_min": 2.615},
-     "devices.pmos breaks Cnt.e", {"devices.pmos": [3.84, 4.98], "n_to_p_min": 2.62}),
-    ("pmos M1.b", {"devices.pmos": [3.805, 4.98], "n_to_p_min": 2.585},
-     "devices.pmos: gate pad too near the source and drain Metal1 (M1.b)", False),
+     "devices.pmos breaks Cnt.e", False),
     ("psd.window bottom pSD.d1", {"psd.window": [2.785, 5.28]},
      "psd.window too near the N+ ring (pSD.d1)", None),
     ("psd.window bottom pSD.i", {"psd.window": [3.565, 5.28]},
@@ -131,16 +139,16 @@ LIMITS = [
      "pin track 2.945 is off the Metal1 grid", None),
     ("pin above channel",
      {"tracks.pins": [2.10, 2.52, 2.94, 3.36], "devices.p_gate_cont": [3.615, 3.775],
-      "devices.pmos": [3.915, 4.98], "n_to_p_min": 2.695},
+      "devices.pmos": [3.935, 4.98], "n_to_p_min": 2.715},
      "pin track 3.36 is outside the middle channel",
      {"tracks.pins": [2.10, 2.52, 2.94, 3.36], "devices.p_gate_cont": [3.62, 3.78],
-      "devices.pmos": [3.92, 4.98], "n_to_p_min": 2.70}),
+      "devices.pmos": [3.94, 4.98], "n_to_p_min": 2.72}),
     ("pin below channel",
      {"tracks.pins": [1.68, 2.10, 2.52, 2.94], "devices.n_gate_cont": [1.265, 1.425],
-      "devices.nmos": [0.48, 1.125], "n_to_p_min": 2.735},
+      "devices.nmos": [0.48, 1.105], "n_to_p_min": 2.755},
      "pin track 1.68 is outside the middle channel",
      {"tracks.pins": [1.68, 2.10, 2.52, 2.94], "devices.n_gate_cont": [1.26, 1.42],
-      "devices.nmos": [0.48, 1.12], "n_to_p_min": 2.74}),
+      "devices.nmos": [0.48, 1.10], "n_to_p_min": 2.76}),
 ]
 
 PAST = [pytest.param(past, rule, id=name) for name, past, rule, _ in LIMITS]
@@ -214,10 +222,35 @@ def test_bad_height_fails(height, rule):
     ({"site_width": 0.485}, "site width must be 0.48 um"),
     ({"ring_sides": "inside"}, "ring_sides must be 'shared'"),
     ({"nwell.side": 0.392}, "a value is off the 0.005 um grid"),
-], ids=["site_name", "grid", "m1_pitch", "site_width", "ring_sides", "off grid"])
+    ({"tracks.m2_pitch": 0.475}, "Metal2 track pitch must be the site width"),
+    ({"tracks.m2_pitch": 0.485}, "Metal2 track pitch must be the site width"),
+    ({"tracks.m2_pitch": 0.17}, "Metal2 track pitch must be the site width"),
+    ({"tracks.m2_offset": 0.235}, "Metal2 tracks must sit at the site centres"),
+    ({"tracks.m2_offset": 0.245}, "Metal2 tracks must sit at the site centres"),
+    ({"tracks.m2_offset": 0.003}, "a value is off the 0.005 um grid"),
+], ids=["site_name", "grid", "m1_pitch", "site_width", "ring_sides", "off grid",
+        "m2_pitch below", "m2_pitch above", "m2_pitch far below", "m2_offset below", "m2_offset above",
+        "m2_offset off grid"])
 def test_fixed_value_fails(changes, rule):
     message = refused(edit(changes), rule)
     print(f"{changes}: {message}")
+
+
+@pytest.mark.parametrize("line, after, rule", [
+    ("rail_widht = 0.60", "ring_width = 0.30", "unknown key rail_widht"),
+    ("offset = 0.24", "m2_offset = 0.24", "unknown key tracks.offset"),
+    ("sides = 0.39", "side = 0.39", "unknown key nwell.sides"),
+], ids=["top level", "tracks", "nwell"])
+def test_unknown_key_fails(line, after, rule):
+    text = template.DEFAULT.read_text().replace(f"{after}\n", f"{after}\n{line}\n", 1)
+    assert line in text
+    message = refused(text, rule)
+    print(f"{line}: {message}")
+
+
+def test_unknown_table_fails():
+    message = refused(template.DEFAULT.read_text() + "\n[metal2]\npitch = 0.48\n", "unknown key metal2")
+    print(f"extra table: {message}")
 
 
 @pytest.mark.parametrize("changes, rule", PAST)

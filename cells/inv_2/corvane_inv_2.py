@@ -7,10 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from corvane.draw import Cell, M1_END, CONT, POLY_ENCLOSURE  # noqa: E402
-from corvane.template import SD_METAL_INSET  # noqa: E402
+from corvane.template import RULE, SD_METAL_INSET  # noqa: E402
 
 WIDTH = 2.40
 CENTRE = 1.20
+FINGERS = 2
 FINGER_PITCH = 0.51
 SD_HALF = 0.13
 POLY_BAR = (0.57, 1.52)
@@ -22,23 +23,27 @@ def build(path=None):
     t = cell.template
     cell.frame()
 
-    # place the transistors
+    # place the transistors, one finger as high as the template's device row
     n_y = sum(t.nmos) / 2
     p_y = sum(t.pmos) / 2
+    n_width = round(FINGERS * (t.nmos[1] - t.nmos[0]), 3)
+    p_width = round(FINGERS * (t.pmos[1] - t.pmos[0]), 3)
     cell.place([
-        ("sg13_lv_nmos", 1.48, 0.13, 2, CENTRE, n_y),
-        ("sg13_lv_pmos", 2.24, 0.13, 2, CENTRE, p_y),
+        ("sg13_lv_nmos", n_width, 0.13, FINGERS, CENTRE, n_y),
+        ("sg13_lv_pmos", p_width, 0.13, FINGERS, CENTRE, p_y),
     ])
     n_metal = (t.nmos[0] + SD_METAL_INSET, t.nmos[1] - SD_METAL_INSET)
     p_metal = (t.pmos[0] + SD_METAL_INSET, t.pmos[1] - SD_METAL_INSET)
 
     # join each pair of gate fingers with a GatPoly bar and contact it
+    # The bar runs down to Gat.d from the Activ, so it meets the finger ends for any pad height.
     half = CONT / 2
     n_cont = sum(t.n_gate_cont) / 2
     p_cont = sum(t.p_gate_cont) / 2
-    for centre, span in ((n_cont, t.n_gate_cont), (p_cont, t.p_gate_cont)):
-        cell.gate_contact(GATE_X, centre, (POLY_BAR[0], span[0] - POLY_ENCLOSURE,
-                                           POLY_BAR[1], span[1] + POLY_ENCLOSURE))
+    cell.gate_contact(GATE_X, n_cont, (POLY_BAR[0], t.nmos[1] + RULE["Gat.d"],
+                                       POLY_BAR[1], t.n_gate_cont[1] + POLY_ENCLOSURE))
+    cell.gate_contact(GATE_X, p_cont, (POLY_BAR[0], t.p_gate_cont[0] - POLY_ENCLOSURE,
+                                       POLY_BAR[1], t.pmos[0] - RULE["Gat.d"]))
 
     # tie both sources to their rails
     for x in (CENTRE - FINGER_PITCH, CENTRE + FINGER_PITCH):

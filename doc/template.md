@@ -4,7 +4,8 @@ Every Corvane row cell is drawn on one template, kept in `tech/template.toml` an
 layout library (`corvane/draw.py`), the LEF writer and, later, the latch-up rules, the platform
 writer and the datasheets. The row is 5.46 um high (13 Metal1 tracks of 0.42 um) on
 `CorvaneSite`, which is 0.48 um wide like the kit's `CoreSite`, so Metal2 tracks at a 0.48 um
-pitch with a 0.24 um offset reach every pin. `corvane/template.py` checks each value against the
+pitch with a 0.24 um offset reach every pin. The loader holds `tracks.m2_pitch` to the site width
+and `tracks.m2_offset` to the site centre. `corvane/template.py` checks each value against the
 rule that fixes it whenever the template is loaded, and refuses the file otherwise.
 
 ![corvane_inv_2](cells/corvane_inv_2.png)
@@ -25,20 +26,36 @@ the same in every cell, and cells differ only inside them.
 | -0.15 to 0.15 | P+ ring band, shared with the flipped row | `ring.p_band` | `ring_width` = Cnt.a + 2 Cnt.c = 0.30 |
 | -0.18 to 0.18 | pSD band | `psd.band` | pSD.c1 (0.03) around the band, pSD.j (0.30) to the NMOS gate |
 | 0.48 to 1.22 | NMOS Activ (0.74 um fingers) | `devices.nmos` | pSD.j above the band |
-| 1.38 to 1.54 | NMOS gate Cont on a GatPoly bar (1.31 to 1.61) | `devices.n_gate_cont` | Cnt.e (0.14) to the NMOS Activ, M1.b to the source and drain Metal1 |
+| 1.38 to 1.54 | NMOS gate Cont on a GatPoly bar (1.29 to 1.61) | `devices.n_gate_cont` | M1.b (0.18) from the source and drain Metal1, which stops 0.07 inside the NMOS Activ, to the gate strap's Metal1, which reaches M1.c1 (0.05) below its Cont: 1.22 - 0.07 + 0.18 + 0.05 = 1.38. Cnt.e (0.14) to the Activ alone would allow 1.36. |
 | 1.65 to 2.01 | pSD middle band | `psd.middle` | pSD.c1 around the middle ring, pSD.j (0.30) to the NMOS gate, pSD.a |
 | 1.68 to 1.98 | P+ ring middle segment | `ring.p_middle` | Gat.d (0.07) from the GatPoly bar, whose top is Cnt.d (0.07) above its Cont |
 | 2.22 | NWell lower edge | `nwell.bottom` | NW.f (0.24) from the P+ ring |
 | 2.46 to 2.76 | N+ ring middle segment | `ring.n_middle` | NW.e (0.24) inside the NWell edge |
 | 2.79 to 5.28 | pSD window over the PMOS | `psd.window` | pSD.d1 (0.03) from both N+ ring segments, pSD.i (0.30) around the PMOS gate |
-| 3.54 to 3.70 | PMOS gate Cont on a GatPoly bar (3.47 to 3.77) | `devices.p_gate_cont` | Gat.d from the N+ ring, Cnt.e to the PMOS Activ |
-| 3.86 to 4.98 | PMOS Activ (1.12 um fingers) | `devices.pmos` | Cnt.e and M1.b from the gate pad |
+| 3.54 to 3.70 | PMOS gate Cont on a GatPoly bar (3.47 to 3.79) | `devices.p_gate_cont` | set from the PMOS Activ above it (see `devices.pmos`), with its bar Gat.d clear of the N+ ring |
+| 3.86 to 4.98 | PMOS Activ (1.12 um fingers) | `devices.pmos` | M1.b from the gate strap's Metal1, which reaches M1.c1 above its Cont, to the source and drain Metal1, which stops 0.07 inside the Activ: 3.70 + 0.05 + 0.18 - 0.07 = 3.86. Cnt.e from the gate Cont alone would allow 3.84. |
 | 5.31 to 5.61 | N+ ring band, shared with the flipped row | `ring.n_band` | `ring_width`, centred on the top edge |
 | 5.24 to 5.68 | `VDD` rail (Metal1) | `rail_width` | as `VSS` |
 | 5.85 | NWell upper edge | `nwell.top` | NW.e above the N+ band |
 
+Each GatPoly bar starts Gat.d (0.07) from its device's Activ and ends Cnt.d (0.07) past its gate
+Cont. `devices.n_gate_cont` and `devices.pmos` sit on their M1.b limits with no margin.
+
 The least distance from NMOS Activ to PMOS Activ is `n_to_p_min = 2.64` (3.86 - 1.22). The
 template refuses any other value, because our latch-up rule LU3 will take it as its limit.
+
+Rows are placed flipped, so three limits come from the neighbouring row. The pSD band must stay
+pSD.j (0.30) from the flipped row's NMOS gate, so it reaches at most 0.18 below the bottom edge.
+The NWell must stay NW.f (0.24) from the flipped row's P+ ring, so `nwell.top` is at most 8.70.
+The `VDD` rail must keep M1.b from the PMOS source and drain Metal1, as `VSS` does from the NMOS.
+The loader also keeps the pSD middle band pSD.d1 (0.03) below the N+ ring, so its top is at most
+2.43.
+
+The loader refuses a file with a key it does not know, so a misspelt name never leaves the
+default in place. Besides the height, three values are bounded on one side only, because no rule
+of the template bounds the other: `nwell.side` (every neighbour carries the same NWell band), and `psd.column` and
+`psd.window_inset`, whose upper limits depend on where each cell places its devices and are
+judged by the kit's DRC on that cell.
 
 ## The horizontal frame
 
@@ -52,8 +69,26 @@ template refuses any other value, because our latch-up rule LU3 will take it as 
 
 A one-site cell cannot hold two side segments, because they would leave a 0.18 gap (Act.b needs
 0.21). `corvane_tap` therefore fills each ring area with solid tie Activ and a Cont column at
-x = 0.24. It is also the row filler until `corvane_fill` exists, so that no one-site gap leaves two
-NWell edges 0.48 apart (NW.b needs 0.62).
+x = 0.24.
+
+`corvane_tap` is also the row filler until `corvane_fill` exists. The platform fills every gap
+between row cells with it, because gaps of one and two sites fail the kit's rules. Two cells placed
+one site apart leave their side segments 0.18 apart, which breaks Act.b, and their pSD edge columns
+0.12 apart (pSD.b needs 0.31). Their NWell closes over the gap, because each cell's reaches 0.39
+past its edge. Two sites apart, the segments and the pSD clear their rules, but the NWell edges
+stand 0.18 apart (NW.b needs 0.62).
+
+These cases were run through the kit's KLayout DRC decks in KLayout 0.30.8: the main deck
+(`ihp-sg13g2.drc`) and its extra rule set (`sg13g2_maximal.drc`), both of which signoff's `drc`
+check runs. Each layout holds two instances of `corvane_inv_2`, as the layout script of commit
+1b79e57 draws it, placed side by side.
+
+| gap between the cells | `ihp-sg13g2.drc` | `sg13g2_maximal.drc` |
+|---|---|---|
+| none (abutted) | clean | clean |
+| one site (0.48) | Act.b, 10 markers | pSD.b, 5 markers |
+| two sites (0.96) | NW.b, 1 marker | clean |
+| three sites (1.44) | clean | clean |
 
 ## Pins and routing tracks
 
@@ -72,7 +107,9 @@ vertical Metal1 strap through the middle channel, and every net that runs along 
 horizontal Metal1 track in the same channel. The stick diagrams below use the kit's schematics
 (transistor names as in `sg13g2_stdcell`). Columns are numbered from the left, each holding one
 NMOS below and one PMOS above. A `.5` position is a shared source or drain between two columns.
-The count at each cut is the number of nets whose columns lie on both sides of it.
+Each track mark is read at its nearest column, or on the cut between two columns when it is drawn
+midway between them (the PMOS stack nodes of `mux2_1`). A net's span runs from its leftmost to its
+rightmost mark, and the count at a cut is the number of spans that reach it.
 
 `dfrbp_1` (34 transistors):
 
@@ -93,12 +130,12 @@ The count at each cut is the number of nets whose columns lie on both sides of i
  NMOS     MN2  MN3  MN1  MN0  MN4  MN5  MN6  MN7  MN8  MN9  MN10 MN11 MN12 MN13 MN14 MN15 MN16
 
  cut      1|2 2|3 3|4 4|5 5|6 6|7 7|8 8|9 9|10 10|11 11|12 12|13 13|14 14|15 15|16 16|17
- tracks    1   2   2   3   3   4   5   5   3    3     2     3     2     1     1     1
+ tracks    1   2   3   3   3   3   4   5   5   4     1     1     2     3     1     1
 ```
 
 (`ckn` is `clkneg`, `ckp` is `clkpos`, `RB` is `RESET_B`, `n4` is `net4` and so on.) The two
 clock phases and `RESET_B` run the length of the master latch, and the master latch adds its
-storage node `net6` and its output `net4` in the same span. The busiest cuts (7|8 and 8|9) need
+storage node `net6` and its output `net4` in the same span. The busiest cuts (8|9 and 9|10) need
 five tracks. Every horizontal net here also passes full-channel straps (the `D` and `RESET_B` gates,
 for example), and a single Metal1 layer cannot cross them, so these crossings take the short
 Metal2 jumpers under OBS that the plan allows in sequential cells.
@@ -112,18 +149,19 @@ Metal2 jumpers under OBS that the plan allows in sequential cells.
  track    S------------S
  track           Sb-----------------Sb
  track              n5------------n5               (PMOS stack MP3-MP4)
- track                    n4-------------n4        (PMOS stack MP1-MP2)
+ track                     n4------------n4        (PMOS stack MP1-MP2)
  track           n6---------------------------n6
  NMOS     MN0    MN3    MN4    MN2    MN1    MN5
 
  cut      1|2  2|3  3|4  4|5  5|6
- tracks    2    4    4    2    1
+ tracks    1    4    4    4    2
 ```
 
 The NMOS pairs (`MN4`-`MN3` and `MN2`-`MN1`) share their diffusion in this order, but the PMOS
-pairs do not, so `net4` and `net5` need tracks. The busiest cuts need four. The `S` and `Sb` runs
-cross the `A1` and `S` straps, which Metal1 alone cannot do in a combinational cell. That is an
-open risk for the `mux2_1` issue, listed as `brief:risk:mux2_1-crossing` in `signoff/pending`.
+pairs do not, so `net4` and `net5` need tracks. The busiest cuts (2|3 to 4|5) need four. The `S`
+and `Sb` runs cross the `A1` and `S` straps, which Metal1 alone cannot do in a combinational cell.
+That is an open risk for the `mux2_1` issue, listed as `brief:risk:mux2_1-crossing` in
+`signoff/pending`.
 
 The channel holds as many minimum-pitch wires (M1.a + M1.b = 0.34 um) as below.
 
@@ -149,8 +187,11 @@ because `magic::gencell` itself wants a layout window to place the instance in a
 deletes every text shape, compares the drawn finger W, L and finger count with the request and
 with the generator's own minimum L and W, and fails on any error text or stderr line, because
 Magic reports generator faults and still exits with status 0. Devices are cached in
-`build/devices/` under their parameters, written under a temporary name and renamed into place.
+`build/devices/` under their parameters and a hash of `corvane/devices.py` and the Magic script,
+so an edited generator call never reuses an old entry. Each entry is written under a temporary
+name and renamed into place.
 
-The script places the devices with klayout.db and draws the frame, gate bars, Cont, Metal1 wiring
+The script takes each finger's W from the height of the template's device row (`devices.nmos`,
+`devices.pmos`), places the devices with klayout.db and draws the frame, gate bars, Cont, Metal1 wiring
 and the pins through `corvane/draw.py`. Only the top cell holds labels (Metal1 text purpose 8/25
 on a Metal1 pin shape 8/2).

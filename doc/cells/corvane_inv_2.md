@@ -39,8 +39,8 @@ The figures are read from lib/corvane_tt_1p20V_25C.lib and, for `sg13g2_inv_2`, 
 | Delay fall, A to Y | ns | 0.3008 | 0.3365 | 0.894 |
 | Transition rise, A to Y | ns | 0.2769 | 0.3098 | 0.894 |
 | Transition fall, A to Y | ns | 0.2127 | 0.2572 | 0.827 |
-| Input capacitance, A | fF | 6.952 | 5.675 | 1.225 |
-| Internal energy, A to Y, rise plus fall | fJ | 7.195 | 6.068 | 1.186 |
+| Input capacitance, A | fF | 6.956 | 5.675 | 1.226 |
+| Internal energy, A to Y, rise plus fall | fJ | 7.196 | 6.068 | 1.186 |
 | Leakage, cell | pW | 91.51 | 126.0 | 0.727 |
 
 ### Slow corner (ss, 1.08 V, 125 C)
@@ -53,8 +53,8 @@ The figures are read from lib/corvane_ss_1p08V_125C.lib and, for `sg13g2_inv_2`,
 | Delay fall, A to Y | ns | 0.4054 | 0.4594 | 0.883 |
 | Transition rise, A to Y | ns | 0.4112 | 0.4338 | 0.948 |
 | Transition fall, A to Y | ns | 0.3288 | 0.3667 | 0.897 |
-| Input capacitance, A | fF | 6.716 | 5.343 | 1.257 |
-| Internal energy, A to Y, rise plus fall | fJ | 5.802 | 4.904 | 1.183 |
+| Input capacitance, A | fF | 6.720 | 5.343 | 1.258 |
+| Internal energy, A to Y, rise plus fall | fJ | 5.803 | 4.904 | 1.183 |
 | Leakage, cell | pW | 602.5 | 612.9 | 0.983 |
 
 The kit's Liberty was characterised with the kit's buf_1 driving each input, which puts its tables up to 17 % above those of the same cell driven by a straight ramp, as the Corvane cells are. Until a like-for-like comparison exists, the delay ratios are biased in Corvane's favour.
