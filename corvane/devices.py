@@ -1,5 +1,6 @@
 """Transistors from Magic's SG13G2 device generators."""
 
+import hashlib
 import os
 import re
 import subprocess
@@ -13,6 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "devices"
 KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GRID = 0.005
+
+# Name the raw folder by a placeholder in the cache version, because every run has its own folder
+RAW_PLACEHOLDER = Path("RAW")
+
+# Any edit of this module also renames the cache entries, so no stale device is reused
+SOURCE = Path(__file__).read_bytes()
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -89,6 +96,13 @@ def tcl_script(devices, outdir):
         ]
     lines.append("quit -noprompt")
     return "\n".join(lines) + "\n"
+
+
+def cache_path(device, cache=CACHE):
+    """Cache file of a device, named by its key and a hash of this module and the Magic script."""
+    script = tcl_script([device], RAW_PLACEHOLDER)
+    version = hashlib.sha256(SOURCE + script.encode()).hexdigest()[:12]
+    return Path(cache) / f"{device.key}_{version}.gds"
 
 
 def read_output(stdout, stderr, script=None):
@@ -191,7 +205,7 @@ def generate(devices, run_dir, cache=CACHE):
     for device in devices:
         validate(device)
     cache = Path(cache)
-    paths = {device: cache / f"{device.key}.gds" for device in devices}
+    paths = {device: cache_path(device, cache) for device in devices}
     missing = [device for device in devices if not paths[device].is_file()]
     if not missing:
         return paths

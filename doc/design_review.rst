@@ -69,13 +69,19 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - Not built yet. The ``logic`` check and the spec rows for both drivers at both CI corners
        come with the driver study (step 10).
    * - R6
-     - Without a filler, one-site gaps in the block leave NWell edges 0.48 um apart where NW.b
-       needs 0.62 um, and the block fails DRC.
+     - Without a filler, gaps between row cells fail the kit's DRC. With ``nwell.side = 0.39`` the
+       NWell of two cells one site apart closes over the gap, but their ring side segments stand
+       0.18 um apart (Act.b needs 0.21 um) and their pSD columns 0.12 um apart (pSD.b needs
+       0.31 um). Two sites apart, their NWell edges stand 0.18 um apart, where NW.b needs 0.62 um.
      - serious
-     - ``corvane_tap`` is one site (0.48 um) wide and serves as the filler until ``corvane_fill``
-       exists.
-     - ``corvane_tap`` passes ``drc`` and ``abutment`` in ``signoff run``. Kit DRC on the routed
-       block is not built yet (step 5).
+     - ``corvane_tap`` is one site (0.48 um) wide, and the platform fills every gap between row
+       cells with it until ``corvane_fill`` exists.
+     - The kit's KLayout DRC decks were run on two ``corvane_inv_2`` (commit 1b79e57) side by side.
+       One site apart they report Act.b (10 markers, main deck) and pSD.b (5 markers, extra rule
+       set), two sites apart NW.b (1 marker). Abutted and three sites apart they are clean. The
+       table is in ``doc/template.md`` (The horizontal frame). ``corvane_tap`` passes ``drc`` and
+       ``abutment`` in ``signoff run``. The platform's gap filling and kit DRC on the routed block
+       are not built yet (step 5).
    * - R7
      - Magic prints generator errors and still exits with status 0, and it clamps W and L
        silently to the device minimum (0.45 um for ``sg13_hv_nmos``). A device cache shared by
@@ -83,11 +89,20 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - serious
      - ``corvane/devices.py`` fails on any Magic error text or stderr line. It compares the drawn
        finger W, L and finger count with the request and with the generator's own ``lmin`` and
-       ``wmin``. Each cache entry is written under a temporary name and renamed into place.
-     - ``tests/test_devices.py::test_hv_nmos_below_lmin_fails`` requests ``sg13_hv_nmos`` with
-       L = 0.13 um and must fail. ``tests/test_devices.py::test_two_writers_share_cache`` has two
-       processes generate the same device into one cache at once. Both must succeed and leave a
-       readable file.
+       ``wmin``. Each cache entry is written under a temporary name and renamed into place, and
+       its name carries a hash of ``corvane/devices.py`` and the Magic script.
+     - ``tests/test_device_steps.py`` runs the finishing steps on small layouts drawn in the test.
+       A device exactly on ``lmin`` or ``wmin`` must pass and one 5 nm below must fail, as must a
+       drawn W, L or finger count that differs from the request, a missing GDS, missing or
+       garbled limits, two top cells, no gate and unequal fingers. A stand-in for Magic that
+       exits with status 1 must fail, and so must each error word, "can't" and "not found"
+       included. ``tests/test_devices.py::test_torn_write_leaves_no_file`` stops a write after
+       a few bytes and checks that neither the cache entry nor a temporary file is left, and
+       ``test_two_writers_share_cache`` has two processes fill one cache at once. The
+       ``test_cache_path_follows_*`` tests change the module text, the parameters and the script,
+       and each must rename the entry. Each of these
+       defences was switched off alone in a copy of ``corvane/devices.py``, and every time at
+       least one of these tests failed.
    * - R8
      - CI must end within 60 minutes, and a later machine may have only 2 cores. The first
        estimate (7 by 7 constraint tables, one ngspice process per point) came to about 157 CPU
@@ -96,11 +111,13 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - The whole CI run is held to about 100 CPU minutes, with a budget for each stage.
        Characterisation runs one ngspice process per arc with an ``alter`` loop and finds 4 by 4
        constraint tables by bisection with a fixed step count. Every fault has a cheap build.
-     - ``doc/ci-time.md`` holds the wall and CPU time of each stage, measured again by every
-       landing on its own last commit, with a 2-core run under ``taskset``. ``corvane/char`` runs
-       one ngspice process for each arc table and side state (49 transients in an ``alter`` loop)
-       and one for each cell's leakage. Its CPU time for each cell and corner is in the same file.
-       Constraint tables do not exist yet, because no sequential cell is drawn.
+     - ``doc/ci-time.md`` holds the wall and CPU time of each stage, with a 2-core run under
+       ``taskset``. Its figures come from two runs of ``.ci/run`` on commit 92d664f (259 tests)
+       and do not cover the commits after it. Every landing measures again on its own last commit
+       and replaces them. ``corvane/char`` runs one ngspice process for each arc table and side
+       state (49 transients in an ``alter`` loop) and one for each cell's leakage. Its CPU time for
+       each cell and corner is in the same file. Constraint tables do not exist yet, because no
+       sequential cell is drawn.
    * - R9
      - Some steps (the seven first-release cells in one issue, the whole driver study in another)
        were far larger than one three-hour issue.

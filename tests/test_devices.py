@@ -3,6 +3,7 @@
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -45,7 +46,7 @@ def test_generated_device_is_clean(tmp_path):
     paths = devices.generate([NMOS], run, tmp_path / "cache")
     path = paths[NMOS]
     print(f"generated {path.name}")
-    assert path == tmp_path / "cache" / f"{NMOS.key}.gds"
+    assert path == devices.cache_path(NMOS, tmp_path / "cache")
 
     # Report texts in the raw Magic output
     raw = read_gds(run / "raw" / f"{NMOS.key}.gds")
@@ -85,7 +86,7 @@ def test_hv_nmos_below_lmin_fails(tmp_path):
     with pytest.raises(DeviceError) as caught:
         devices.generate([device], tmp_path / "run", tmp_path / "cache")
     assert "below the generator's minimum" in str(caught.value)
-    assert not (tmp_path / "cache" / f"{device.key}.gds").exists()
+    assert not list((tmp_path / "cache").glob("*"))
     print(f"refused: {caught.value}")
 
 
@@ -122,12 +123,13 @@ def test_two_writers_share_cache(tmp_path):
     # Check that both ran Magic and left one good file
     for name in ("first", "second"):
         assert (tmp_path / name / "magic.out").is_file(), f"{name} writer found the cache filled"
-    assert sorted(entry.name for entry in cache.iterdir()) == [f"{NMOS.key}.gds"]
-    layout = read_gds(cache / f"{NMOS.key}.gds")
+    path = devices.cache_path(NMOS, cache)
+    assert sorted(entry.name for entry in cache.iterdir()) == [path.name]
+    layout = read_gds(path)
     assert len(layout.top_cells()) == 1
     assert layout.top_cells()[0].name == NMOS.key
     assert count_texts(layout) == 0
-    print(f"cache holds only {NMOS.key}.gds with one top cell")
+    print(f"cache holds only {path.name} with one top cell")
 
 
 def test_missing_rc_file_fails(tmp_path, monkeypatch):
@@ -135,8 +137,57 @@ def test_missing_rc_file_fails(tmp_path, monkeypatch):
     cache = tmp_path / "cache"
     with pytest.raises(DeviceError, match="no Magic rc file"):
         devices.generate([NMOS], tmp_path / "run", cache)
-    assert not (cache / f"{NMOS.key}.gds").exists()
+    assert not list(cache.glob("*"))
     print("refused without the Magic rc file")
+
+
+class TornLayout:
+    """Stands in for a layout whose write stops part-way through the file."""
+
+    def write(self, path):
+        Path(path).write_bytes(b"\x00\x06\x00\x02")
+        raise OSError("disk full")
+
+
+def test_torn_write_leaves_no_file(tmp_path):
+    cache = tmp_path / "cache"
+    target = cache / f"{NMOS.key}.gds"
+    with pytest.raises(OSError, match="disk full"):
+        devices.write_gds(TornLayout(), target)
+    assert not target.exists()
+    assert not list(cache.iterdir())
+    print("torn write raised and left neither the target nor a temporary file")
+
+
+def test_cache_path_is_stable(tmp_path):
+    first = devices.cache_path(NMOS, tmp_path)
+    assert first == devices.cache_path(Device("sg13_lv_nmos", 0.74, 0.13, 2), tmp_path)
+    assert first.parent == tmp_path
+    assert first.name.startswith(NMOS.key + "_")
+    print(f"same request, same cache file {first.name}")
+
+
+def test_cache_path_follows_module_source(tmp_path, monkeypatch):
+    before = devices.cache_path(NMOS, tmp_path)
+    monkeypatch.setattr(devices, "SOURCE", devices.SOURCE + b"\n# edited\n")
+    after = devices.cache_path(NMOS, tmp_path)
+    assert after != before
+    print(f"devices.py edited: cache file {before.name} became {after.name}")
+
+
+@pytest.mark.parametrize("edit", ["params", "script"])
+def test_cache_path_follows_script(tmp_path, monkeypatch, edit):
+    before = devices.cache_path(NMOS, tmp_path)
+    if edit == "params":
+        params = Device.params
+        monkeypatch.setattr(Device, "params", lambda device: params(device).replace("doports 0", "doports 1"))
+    else:
+        script = devices.tcl_script
+        monkeypatch.setattr(devices, "tcl_script", lambda *args: script(*args).replace("box 0 0 0 0", "box 0 0 1 1"))
+    after = devices.cache_path(NMOS, tmp_path)
+    assert after != before
+    assert after.name.startswith(NMOS.key + "_")
+    print(f"{edit} edited: cache file {before.name} became {after.name}")
 
 
 LIMITS_LINE = f"CORVANE limits {NMOS.key} lmin 0.13 wmin 0.15"
