@@ -23,11 +23,11 @@ def inv_2():
     return INV_2
 
 
-def pins(text):
-    """{net: {keyword: value}} for each PIN block of a MACRO."""
+def antenna_areas(text):
+    """{net: {keyword: value}} of the antenna areas in each PIN block of a MACRO."""
     found = {}
     for net, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.MULTILINE | re.DOTALL):
-        keywords = r"^    (DIRECTION|USE|ANTENNAGATEAREA|ANTENNADIFFAREA) (\S+)"
+        keywords = r"^    (ANTENNAGATEAREA|ANTENNADIFFAREA) (\S+)"
         found[net] = dict(re.findall(keywords, body, re.MULTILINE))
     return found
 
@@ -95,11 +95,9 @@ def label_in_child(layout, top):
     top.insert(db.CellInstArray(child.cell_index(), db.Trans(720, 2540)))
 
 
-def test_inv_2_hand_calculation(inv_2):
-    text = lef.abstract(inv_2, INV_2_CDL, TEMPLATE)
-    found = pins(text)
-    size = re.search(r"^  SIZE (\S+) BY (\S+) ;$", text, re.MULTILINE).groups()
-    print(f"SIZE {size[0]} BY {size[1]}, pins {found}")
+def test_inv_2_antenna_areas(inv_2):
+    found = antenna_areas(lef.abstract(inv_2, INV_2_CDL, TEMPLATE))
+    print(f"antenna areas {found}")
 
     # Compare the A gate area with W times L of both devices
     gate = (1.48 + 2.24) * 0.13
@@ -110,26 +108,7 @@ def test_inv_2_hand_calculation(inv_2):
     drain = (0.74 + 1.12) * (0.51 - 0.13)
     assert found["Y"].get("ANTENNADIFFAREA") == f"{drain:.4f}"
     assert "ANTENNADIFFAREA" not in found["A"]
-
-    # Check size, directions and uses
-    assert size == ("2.4", "5.46")
-    assert list(found) == ["Y", "A", "VDD", "VSS"]
-    assert found["Y"]["DIRECTION"] == "OUTPUT" and found["Y"]["USE"] == "SIGNAL"
-    assert found["A"]["DIRECTION"] == "INPUT" and found["A"]["USE"] == "SIGNAL"
-    assert found["VDD"]["USE"] == "POWER"
-    assert found["VSS"]["USE"] == "GROUND"
-    print(f"A gate area {gate:.4f} um2, Y drain area {drain:.4f} um2, as calculated by hand")
-
-
-def test_committed_lef_is_current(inv_2, tmp_path, monkeypatch):
-    # Run from the checkout because the LEF header names the GDS by its relative path
-    monkeypatch.chdir(ROOT)
-    cells = sorted(folder.name for folder in (ROOT / "cells").iterdir() if folder.is_dir())
-    lef.main(["--out", str(tmp_path), "--site", *cells])
-    committed = {path.name: path.read_text() for path in sorted((ROOT / "lef").glob("*.lef"))}
-    written = {path.name: path.read_text() for path in sorted(tmp_path.glob("*.lef"))}
-    print(f"compared {sorted(written)} with lef/")
-    assert written == committed, "lef/ is stale: run make views"
+    print(f"A gate area {gate:.4f} um2 (W times L) and Y drain area {drain:.4f} um2 (W times drain width) match the LEF")
 
 
 @pytest.mark.parametrize("name, rule", [

@@ -15,8 +15,11 @@ The cells drawn so far are listed below. Everything else of the first release is
 | `corvane_inv_2` | `Y = !A` | 2.40 x 5.46 | 13.10 | `sg13g2_inv_2` | 7.26 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
 | `corvane_tap` | ties only | 0.48 x 5.46 | 2.62 | `sg13g2_fill_1` | 1.81 | [corvane_tap](doc/cells/corvane_tap.md) |
 
-Each area is the `SIZE` of the cell's LEF macro, ours from `lef/` and the kit's from the kit's
-`sg13g2_stdcell.lef`. The datasheets set timing, energy and leakage beside the kit cell's.
+Each area is the width times the height of the `SIZE` line in the cell's LEF macro. Ours are read
+from `lef/`, which `make views` copies from the abstracts that `corvane/lef.py` writes under
+`build/lef` (last changed in commit 21b1a45). The kit's come from the kit's own LEF
+(`sg13g2_stdcell.lef`). None of them is a signoff figure. The datasheets set timing, energy and
+leakage beside the kit cell's.
 `doc/template.md` gives the row template and the rule behind each value.
 
 ## Building and testing
@@ -58,9 +61,18 @@ axis of its tables) and the kit cell that its datasheet compares it with.
 `signoff` is a required tool, and it is the project's only sign-off. `signoff run
 signoff/corvane.toml` judges the drawn cells (kit DRC, abutment in every flip, LVS, extraction,
 LEF, originality), their Verilog and Liberty models at both CI corners (it simulates the
-extracted cells again and compares them with the tables), and the routed block. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
-also holds a `brief:` row for each cell, view, corner, rule and study not built yet.
+extracted cells again and compares them with the tables), and the routed block. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which also holds a `brief:` row for each cell, view, corner, rule and study not
+built yet.
+
+signoff's `original` check requires that no cell equals a kit cell in diffusion, poly and first
+metal, however it is moved or turned. It leaves `corvane_tap` out, because it compares only cells
+that hold a device (its report notes that "fill, tap and other cells with no device are not
+compared"). `tests/test_original.py` compares the tap with every kit cell in Activ, GatPoly
+and Metal1, in all eight orientations. Every kit cell is 3.78 um high and the tap is 5.46 um high,
+so that comparison cannot find a match on this template. A second test in the same file checks
+both heights.
 
 ## Releases
 
