@@ -112,7 +112,7 @@ project's own ``README.md`` and ``doc/linedrv.md``.
        Characterisation runs one ngspice process per arc with an ``alter`` loop and finds 4 by 4
        constraint tables by bisection with a fixed step count. Every fault has a cheap build.
      - ``doc/ci-time.md`` holds the wall and CPU time of each stage, with a 2-core run under
-       ``taskset``. Its figures come from two runs of ``.ci/run`` on commit 92d664f (259 tests)
+       ``taskset``. Its figures come from two runs of ``.ci/run`` on commit 1adb6a8 (314 tests)
        and do not cover the commits after it. Every landing measures again on its own last commit
        and replaces them. ``corvane/char`` runs one ngspice process for each arc table and side
        state (49 transients in an ``alter`` loop) and one for each cell's leakage. Its CPU time for
