@@ -15,7 +15,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
-.PHONY: all venv cells lef extract lib views datasheets pictures test pytest signoff pending clean
+.PHONY: all venv cells lef latchup extract lib views datasheets pictures test pytest signoff pending clean
 
 all: cells lef
 
@@ -40,6 +40,19 @@ lef: $(LEF)
 
 $(LEF) &: $(GDS) corvane/lef.py cells/*/*.cdl | venv
 	$(PYTHON) corvane/lef.py --out build/lef --site $(CELLS)
+
+# Our latch-up rules (rules/latchup.drc) on every cell, with the template's numbers as -rd options
+latchup: $(GDS) build/latchup/template.rd
+	@passed=0; cells=0; for cell in $(foreach cell,$(CELLS),corvane_$(cell)); do \
+	    cells=$$((cells + 1)); \
+	    klayout -b -r rules/latchup.drc -rd input=build/gds/$$cell.gds -rd report=build/latchup/$$cell.lyrdb \
+	        $$(cat build/latchup/template.rd) && passed=$$((passed + 1)); \
+	done; echo "latchup: $$passed of $$cells cells pass LU1 to LU5"; test $$passed -eq $$cells
+
+build/latchup/template.rd: tech/template.toml corvane/template.py | venv
+	mkdir -p build/latchup
+	$(PYTHON) -m corvane.template rd > $@.tmp
+	mv $@.tmp $@
 
 # Extract every cell with signoff, the only netlist that is characterised
 extract: $(EXTRACTED)
@@ -69,6 +82,7 @@ pictures: cells | venv
 # What CI runs, each stage timed
 test: | venv
 	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory latchup
 	time $(MAKE) --no-print-directory extract
 	time $(MAKE) --no-print-directory lib
 	time $(MAKE) --no-print-directory pytest

@@ -324,3 +324,43 @@ def channel_tracks(t, pitch=RULE["M1.a"] + RULE["M1.b"]):
     """How many minimum-pitch Metal1 wires fit in the middle channel."""
     low, high = middle_channel(t)
     return int(math.floor((high - low + RULE["M1.b"]) / pitch + EPS))
+
+
+def latchup_values(t):
+    """The template's numbers that rules/latchup.drc reads, by variable name."""
+    return {
+        "ring_width": t.ring_width,
+        "n_to_p_min": t.n_to_p_min,
+        "height": t.height,
+        "nwell_bottom": t.nwell_bottom,
+        "nwell_top": t.nwell_top,
+        "nwell_side": t.nwell_side,
+        "psd_band_low": t.psd_band[0],
+        "psd_band_high": t.psd_band[1],
+        "psd_column": t.psd_column,
+        "psd_middle_low": t.psd_middle[0],
+        "psd_middle_high": t.psd_middle[1],
+        "psd_window_low": t.psd_window[0],
+        "psd_window_high": t.psd_window[1],
+        "psd_window_inset": t.psd_window_inset,
+    }
+
+
+def main(argv=None):
+    """`python -m corvane.template rd [TEMPLATE]` prints the -rd options of rules/latchup.drc."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if not args or args[0] != "rd" or len(args) > 2:
+        print("usage: python -m corvane.template rd [TEMPLATE]", file=sys.stderr)
+        return 2
+    try:
+        t = load(args[1]) if len(args) == 2 else load()
+    except TemplateError as err:
+        print(f"template: {err}", file=sys.stderr)
+        return 1
+    print(" ".join(f"-rd {key}={value!r}" for key, value in latchup_values(t).items()))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -29,8 +29,13 @@ project's own ``README.md`` and ``doc/linedrv.md``.
        checks every template value against the PDK rule that fixes it. LU2 is to find the N+ ring
        as Activ in NWell without pSD.
      - The ``drc`` and ``lvs`` checks of ``signoff run signoff/corvane.toml`` pass on
-       ``corvane_inv_2`` and ``corvane_tap``. The LU1, LU2 and LU4 cases on ``inv_2`` are not
-       built yet (step 3).
+       ``corvane_inv_2`` and ``corvane_tap``. ``make latchup`` runs LU1 to LU5 of
+       ``rules/latchup.drc`` on both cells with no marker. ``tests/test_latchup.py`` has the LU1,
+       LU2 and LU4 cases on ``inv_2``: each ring 5 nm narrower, cut by a 5 nm gap or left without
+       its band Cont, a 5 nm pSD stripe across the N+ ring, and NWell and pSD edges moved by 5 nm,
+       each beside a case on or inside the limit that passes. The faults ``lu1_untied_p_ring``,
+       ``lu2_open_n_ring`` and ``lu4_nwell_flush`` of ``signoff/corvane.toml`` are caught by
+       ``make latchup`` in signoff's ``faults`` check.
    * - R2
      - With the generator's default ``doports 1`` every device terminal is labelled (``S0``,
        ``D0``, ``G0``). Once a cell is flattened, the NMOS ``S0`` on ``VSS`` and the PMOS ``S0`` on

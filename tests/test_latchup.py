@@ -1,0 +1,220 @@
+"""Our latch-up rules (rules/latchup.drc) on cases made from the real corvane_inv_2."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from corvane import template
+from tests.cases import latchup_cases as cases
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "rules" / "latchup.drc"
+INV_2 = ROOT / "build/gds/corvane_inv_2.gds"
+TAP = ROOT / "build/gds/corvane_tap.gds"
+RULES = ["LU1", "LU2", "LU3", "LU4", "LU5"]
+LINE = re.compile(r"^(LU\d) (pass|FAIL) (\S+): markers (\d+) \(([^)]*)\); ")
+
+
+def klayout():
+    path = shutil.which("klayout")
+    if path is None:
+        pytest.fail("klayout is not on PATH")
+    return path
+
+
+def rd_options(values=None):
+    values = template.latchup_values(template.load()) if values is None else values
+    return [arg for key, value in values.items() for arg in ("-rd", f"{key}={value!r}")]
+
+
+def run_deck(gds, folder, options=None):
+    """Run the deck on one GDS in its own folder; return (exit code, output)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [klayout(), "-b", "-r", str(DECK), "-rd", f"input={gds}",
+               "-rd", f"report={folder / 'report.lyrdb'}"] + (rd_options() if options is None else options)
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def counts(output):
+    """Per rule: verdict, total and {part: count}; fails on a missing, doubled or garbled rule line."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("LU"):
+            continue
+        match = LINE.match(line)
+        assert match, f"unparsed deck line: {line}"
+        rule, verdict, _, total, detail = match.groups()
+        assert rule not in found, f"{rule} printed twice"
+        parts = {}
+        for item in detail.split(", "):
+            part, _, number = item.rpartition(" ")
+            parts[part] = int(number)
+        assert sum(parts.values()) == int(total), line
+        assert (verdict == "pass") == (int(total) == 0), line
+        found[rule] = parts
+    assert sorted(found) == RULES, f"rules printed: {sorted(found)}"
+    return found
+
+
+def need_inv_2():
+    if not INV_2.is_file():
+        pytest.fail(f"{INV_2} is missing: run make cells first")
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    """Every case made and run once, in parallel, each in its own folder."""
+    need_inv_2()
+    base = tmp_path_factory.mktemp("latchup")
+
+    def one(name):
+        folder = base / name
+        folder.mkdir()
+        gds = cases.make(name, INV_2, folder / f"{name}.gds")
+        return name, run_deck(gds, folder)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(pool.map(one, cases.CASES))
+
+
+@pytest.mark.parametrize("name", list(cases.CASES))
+def test_case(results, name):
+    code, output = results[name]
+    want = cases.expected(name)
+    got = {rule: {part for part, n in parts.items() if n} for rule, parts in counts(output).items()}
+    got = {rule: parts for rule, parts in got.items() if parts}
+    assert got == want, output
+    if want:
+        assert code != 0, output
+        assert "latchup FAIL corvane_inv_2: " + " ".join(sorted(want)) in output
+    else:
+        assert code == 0, output
+        assert "latchup PASS corvane_inv_2" in output
+
+
+def test_tap_passes(tmp_path):
+    if not TAP.is_file():
+        pytest.fail(f"{TAP} is missing: run make cells first")
+    code, output = run_deck(TAP, tmp_path)
+    assert code == 0, output
+    assert all(sum(parts.values()) == 0 for parts in counts(output).values())
+
+
+def test_real_inv_2_rings_closed(results):
+    _, output = results["lu1_real_cell"]
+    assert "rings closed in corvane_inv_2: P+ 1 N+ 1" in output
+
+
+# inputs that must fail
+
+
+def test_missing_gds(tmp_path):
+    code, output = run_deck(tmp_path / "none.gds", tmp_path)
+    assert code != 0
+    assert "is missing" in output
+
+
+def test_empty_gds(tmp_path):
+    gds = tmp_path / "empty.gds"
+    gds.write_bytes(b"")
+    code, output = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "is empty" in output
+
+
+def test_garbled_gds(tmp_path):
+    gds = tmp_path / "junk.gds"
+    gds.write_bytes(bytes(range(256)) * 4)
+    code, output = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "latchup PASS" not in output
+
+
+def test_truncated_gds(tmp_path):
+    need_inv_2()
+    data = INV_2.read_bytes()
+    gds = tmp_path / "cut.gds"
+    gds.write_bytes(data[: len(data) // 2])
+    code, output = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "latchup PASS" not in output
+
+
+def test_two_top_cells(tmp_path):
+    need_inv_2()
+    layout, _ = cases.read(INV_2)
+    layout.create_cell("stray")
+    gds = tmp_path / "two.gds"
+    layout.write(str(gds))
+    code, output = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "multiple top cells" in output
+
+
+def test_not_a_row_cell(tmp_path):
+    need_inv_2()
+    layout, cell = cases.read(INV_2)
+    shapes = cell.shapes(layout.layer(*cases.BOUNDARY))
+    shapes.clear()
+    shapes.insert(db.Box(0, 0, cases.WIDTH, 5460 - cases.GRID))
+    gds = tmp_path / "short.gds"
+    layout.write(str(gds))
+    code, output = run_deck(gds, tmp_path)
+    assert code != 0
+    assert "is not a row cell" in output
+
+
+def test_missing_variable(tmp_path):
+    need_inv_2()
+    values = template.latchup_values(template.load())
+    del values["ring_width"]
+    code, output = run_deck(INV_2, tmp_path, rd_options(values))
+    assert code != 0
+    assert "variable 'ring_width' missing" in output
+
+
+def test_garbled_variable(tmp_path):
+    need_inv_2()
+    options = rd_options() + ["-rd", "n_to_p_min=2.6x"]
+    code, output = run_deck(INV_2, tmp_path, options)
+    assert code != 0
+    assert "variable 'n_to_p_min' is not a number" in output
+
+
+# the -rd options the Makefile writes from the template
+
+
+def run_rd(*args):
+    return subprocess.run([sys.executable, "-m", "corvane.template", "rd", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_rd_options_are_the_template():
+    done = run_rd()
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == rd_options()
+    values = dict(arg.split("=") for arg in done.stdout.split() if arg != "-rd")
+    t = template.load()
+    assert float(values["n_to_p_min"]) == t.n_to_p_min == pytest.approx(t.pmos[0] - t.nmos[1])
+    assert float(values["psd_window_low"]) == t.psd_window[0]
+
+
+def test_rd_options_missing_template(tmp_path):
+    done = run_rd(str(tmp_path / "none.toml"))
+    assert done.returncode == 1
+    assert "no such template" in done.stderr
+    assert done.stdout == ""
+
+
+def test_rd_options_garbled_template():
+    done = run_rd(str(ROOT / "tests/cases/garbled.toml"))
+    assert done.returncode == 1
+    assert done.stdout == ""

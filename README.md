@@ -31,6 +31,7 @@ You need the tools below on `PATH`, with `PDK_ROOT` pointing at the folder that 
 |---|---|
 | `signoff` | the project's sign-off (required), and `signoff extract` for the netlists that are characterised |
 | Magic | device generation (`sg13g2::sg13_lv_nmos` and the other generators) |
+| KLayout 0.30 (`klayout` on `PATH`) | our latch-up rules, `rules/latchup.drc` |
 | ngspice 45 | characterisation, with the kit's models and OSDI files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
 | Python 3.11 with `venv` | layout scripts (klayout.db), LEF writer, characteriser, Liberty reading (`liberty-parser`), tests |
 | GNU make | the build |
@@ -39,7 +40,8 @@ Two commands cover normal work:
 
 ```
 make          # builds every cell GDS under build/gds and its LEF under build/lef
-make test     # what CI runs: layout, extraction, characterisation, pytest, signoff, then signoff/pending
+make latchup  # our latch-up rules LU1 to LU5 on every cell GDS
+make test     # what CI runs: layout, latch-up rules, extraction, characterisation, pytest, signoff, then signoff/pending
 ```
 
 `make` creates `.venv` from `requirements.txt` on its first run. `make lib` extracts every cell
@@ -73,6 +75,30 @@ compared"). `tests/test_original.py` compares the tap with every kit cell in Act
 and Metal1, in all eight orientations. Every kit cell is 3.78 um high and the tap is 5.46 um high,
 so that comparison cannot find a match on this template. A second test in the same file checks
 both heights.
+
+## Latch-up rules
+
+The kit's DRC deck checks latch-up only as tie distances. `rules/latchup.drc` checks the rings
+themselves, beside it. `make latchup` runs it on every cell GDS with the template's numbers, which
+`python -m corvane.template rd` turns into `-rd` options, and prints the marker count of each rule.
+Any marker fails the target, and so does a missing or unreadable GDS.
+
+| rule | requirement |
+|---|---|
+| LU1 | Every NMOS gate (GatPoly over Activ without pSD, outside NWell) lies in a hole of the P+ tie Activ (Activ under pSD, outside NWell). That ring is at least `ring_width` wide and holds a Cont inside the Metal1 labelled `VSS`. |
+| LU2 | Every PMOS gate lies in a hole of the N+ tie Activ (Activ in NWell without pSD), which is at least `ring_width` wide and holds a Cont inside the Metal1 labelled `VDD`. |
+| LU3 | The Activ of NMOS and PMOS devices is at least `n_to_p_min` apart. |
+| LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and pSD elsewhere lies only in the PMOS window or the NMOS window. |
+| LU5 | No GatPoly lies over tie Activ. |
+
+The width check of LU1 and LU2 covers all tie Activ of a cell, not only the rings that hold a
+gate. A ring counts as tied only through Metal1 that carries the rail's label in the same cell,
+so a ring tied through Metal2 would be reported as untied. LU4 needs a row cell (a `prBoundary`
+from the origin to the template height) and does not run on a block yet.
+`tests/test_latchup.py` runs the deck on 24 cases made from `corvane_inv_2`, each one grid step
+past or inside a limit, and on missing, empty, garbled and cut-short GDS files. Five `[[fault]]`
+entries in `signoff/corvane.toml` plant one layout fault per rule, and signoff's `faults` check
+requires `make latchup` to catch each of them.
 
 ## Releases
 
