@@ -33,10 +33,9 @@ gds = File.expand_path(rd("input"))
 File.file?(gds) || raise("latchup: input #{gds} is missing")
 File.size(gds) > 0 || raise("latchup: input #{gds} is empty")
 
+# Pick the named cell, or the only top cell.
 rd("topcell") ? source(gds, rd("topcell")) : source(gds)
 name = source.cell_name
-tops = source.layout.top_cells.size
-tops == 1 || raise("latchup: #{gds} holds #{tops} top cells, expected one")
 report_file = rd("report")
 report("Corvane latch-up rules on #{name}", File.expand_path(report_file)) if report_file
 
@@ -52,43 +51,7 @@ nwell = input(31, 0)
 text = labels(8, 25)
 boundary = input(189, 4)
 
-# classify Activ
-ptap = activ & psd - nwell              # P+ tie Activ: the ring around the NMOS
-ntap = (activ - psd) & nwell            # N+ tie Activ: the ring around the PMOS
-ngate = gatpoly & (activ - psd - nwell)  # NMOS gate
-pgate = gatpoly & (activ & psd & nwell)  # PMOS gate
-
-# A ring counts as tied when it holds a Cont inside a Metal1 shape that carries the rail's label.
-vss_metal = metal1.interacting(text.texts("VSS"))
-vdd_metal = metal1.interacting(text.texts("VDD"))
-ptap_tied = ptap.interacting(cont.inside(vss_metal))
-ntap_tied = ntap.interacting(cont.inside(vdd_metal))
-
-# LU1: every NMOS gate inside a closed P+ ring of ring_width, tied to VSS
-p_holes = ptap.holes
-lu1 = {
-  "open" => ngate.not_inside(p_holes),
-  "untied" => ngate.inside(p_holes).not_inside(ptap_tied.holes),
-  "narrow" => ptap.width(t["ring_width"], euclidian).polygons,
-}
-# LU2: every PMOS gate inside a closed N+ ring (Activ in NWell without pSD) of ring_width, tied to VDD
-n_holes = ntap.holes
-lu2 = {
-  "open" => pgate.not_inside(n_holes),
-  "untied" => pgate.inside(n_holes).not_inside(ntap_tied.holes),
-  "narrow" => ntap.width(t["ring_width"], euclidian).polygons,
-}
-# LU3: NMOS Activ and PMOS Activ at least n_to_p_min apart
-n_device = (activ - psd - nwell).interacting(ngate)
-p_device = (activ & psd & nwell).interacting(pgate)
-lu3 = {
-  "near" => n_device.separation(p_device, t["n_to_p_min"], euclidian).polygons,
-  "touching" => n_device.interacting(p_device),
-}
-# LU5: no GatPoly over ring Activ
-lu5 = { "over ring" => gatpoly & (ptap + ntap) }
-
-# LU4: NWell and the pSD frame and window at the template's positions, in a row cell
+# require a row cell
 box = boundary.bbox
 width = box.width
 if boundary.is_empty? || box.left.abs > 1e-6 || box.bottom.abs > 1e-6 || (box.top - t["height"]).abs > 1e-6
@@ -97,6 +60,58 @@ end
 def rect(x1, y1, x2, y2)
   polygon_layer.tap { |l| l.insert(RBA::DBox::new(x1, y1, x2, y2)) }
 end
+
+# classify Activ
+ptap = activ & psd - nwell      # P+ tie: the ring around the NMOS
+ntap = (activ - psd) & nwell    # N+ tie: the ring around the PMOS
+ndiff = activ - psd - nwell     # NMOS source, drain and any other N+ junction in the substrate
+pdiff = activ & psd & nwell     # PMOS source, drain and any other P+ junction in NWell
+
+# A rail is Metal1 that carries the rail's label and runs along the whole bottom or top edge.
+# A label on a stray Metal1 island therefore ties nothing.
+edge = 0.001
+vss_rail = metal1.interacting(text.texts("VSS")).covering(rect(0, -edge, width, edge))
+vdd_rail = metal1.interacting(text.texts("VDD")).covering(rect(0, t["height"] - edge, width, t["height"] + edge))
+p_cont = cont.inside(ptap)
+n_cont = cont.inside(ntap)
+ptap_tied = ptap.interacting(p_cont.inside(vss_rail))
+ntap_tied = ntap.interacting(n_cont.inside(vdd_rail))
+
+# Take holes of the tie shrunk by 1 nm, so that a ring closed only at a corner point counts as open.
+def closed(tie)
+  tie.sized(-0.001).holes.sized(-0.001)
+end
+
+# A ring is narrow where a band of ring_width around its hole is not all tie Activ.
+def narrow(tie, holes, w)
+  holes.sized(w) - holes - tie
+end
+
+# LU1: every N+ junction in the substrate inside a closed P+ ring of ring_width, tied to VSS
+p_holes = closed(ptap)
+lu1 = {
+  "open" => ndiff.not_inside(p_holes),
+  "untied" => ndiff.inside(p_holes).not_inside(closed(ptap_tied)),
+  "narrow" => narrow(ptap, p_holes, t["ring_width"]),
+  "on VDD" => p_cont.inside(vdd_rail),
+}
+
+# LU2: every P+ junction in NWell inside a closed N+ ring of ring_width, tied to VDD
+n_holes = closed(ntap)
+lu2 = {
+  "open" => pdiff.not_inside(n_holes),
+  "untied" => pdiff.inside(n_holes).not_inside(closed(ntap_tied)),
+  "narrow" => narrow(ntap, n_holes, t["ring_width"]),
+  "on VSS" => n_cont.inside(vss_rail),
+}
+
+# LU3: N+ and P+ junctions at least n_to_p_min apart
+lu3 = {
+  "near" => ndiff.separation(pdiff, t["n_to_p_min"], euclidian).polygons,
+  "touching" => ndiff.interacting(pdiff),
+}
+
+# LU4: NWell and the pSD frame and window at the template's positions
 col = t["psd_column"]
 inset = t["psd_window_inset"]
 nwell_box = rect(-t["nwell_side"], t["nwell_bottom"], width + t["nwell_side"], t["nwell_top"])
@@ -112,9 +127,12 @@ lu4 = {
   "psd outside" => psd - frame - window - nmos_window,
 }
 
-rules = [["LU1", lu1, "NMOS gate in a closed P+ ring of #{t['ring_width']} um tied to VSS"],
-         ["LU2", lu2, "PMOS gate in a closed N+ ring of #{t['ring_width']} um tied to VDD"],
-         ["LU3", lu3, "NMOS and PMOS Activ at least #{t['n_to_p_min']} um apart"],
+# LU5: no GatPoly over ring Activ
+lu5 = { "over ring" => gatpoly & (ptap + ntap) }
+
+rules = [["LU1", lu1, "N+ junctions in a closed P+ ring of #{t['ring_width']} um tied to VSS"],
+         ["LU2", lu2, "P+ junctions in NWell in a closed N+ ring of #{t['ring_width']} um tied to VDD"],
+         ["LU3", lu3, "N+ and P+ junctions at least #{t['n_to_p_min']} um apart"],
          ["LU4", lu4, "NWell, pSD frame and window at the template's positions"],
          ["LU5", lu5, "no GatPoly over ring Activ"]]
 failed = []

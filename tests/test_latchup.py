@@ -159,6 +159,25 @@ def test_two_top_cells(tmp_path):
     assert "multiple top cells" in output
 
 
+def test_named_top_cell_beside_an_orphan(tmp_path):
+    need_inv_2()
+    layout, _ = cases.read(INV_2)
+    layout.create_cell("stray")
+    gds = tmp_path / "two.gds"
+    layout.write(str(gds))
+    options = rd_options() + ["-rd", "topcell=corvane_inv_2"]
+    code, output = run_deck(gds, tmp_path, options)
+    assert code == 0, output
+    assert "latchup PASS corvane_inv_2" in output
+
+
+def test_unknown_top_cell(tmp_path):
+    need_inv_2()
+    code, output = run_deck(INV_2, tmp_path, rd_options() + ["-rd", "topcell=no_such_cell"])
+    assert code != 0
+    assert "latchup PASS" not in output
+
+
 def test_not_a_row_cell(tmp_path):
     need_inv_2()
     layout, cell = cases.read(INV_2)

@@ -13,6 +13,9 @@ WIDTH = 2400  # corvane_inv_2 in nm
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+METAL1 = (8, 0)
+PIN = (8, 2)
+TEXT = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 BOUNDARY = (189, 4)
@@ -64,6 +67,61 @@ def keep_conts(y, count):
     return edit
 
 
+def keep_conts_where(keep):
+    """Remove every Cont whose box fails `keep`."""
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*CONT))
+        for shape in list(shapes.each()):
+            if not keep(shape.box):
+                shapes.erase(shape)
+    return edit
+
+
+def label(key, net, x, y):
+    def edit(layout, cell):
+        cell.shapes(layout.layer(*key)).insert(db.Text(net, db.Trans(x, y)))
+    return edit
+
+
+def move_labels(key):
+    """Move the rail labels from Metal1 text to another layer."""
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*TEXT))
+        rails = [s for s in shapes.each() if s.is_text() and s.text.string in ("VSS", "VDD")]
+        for shape in rails:
+            cell.shapes(layout.layer(*key)).insert(shape.text)
+            shapes.erase(shape)
+    return edit
+
+
+def transform_all(trans, skip=()):
+    """Transform every shape and instance of the top cell, except the layers in `skip`."""
+    def edit(layout, cell):
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if (info.layer, info.datatype) not in skip:
+                cell.shapes(index).transform(trans)
+        for inst in cell.each_inst():
+            inst.transform(trans)
+    return edit
+
+
+def rail_half_in_child(layout, cell):
+    """Draw the left half of the VSS rail in a child cell."""
+    child = layout.create_cell("vss_rail")
+    replace(layout, cell, METAL1, region(layout, cell, METAL1) - box(0, -220, WIDTH // 2, 220))
+    child.shapes(layout.layer(*METAL1)).insert(db.Box(0, -220, WIDTH // 2, 220))
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+
+def extra_device(prefix, dy):
+    """Place a second copy of a device, dy below the first."""
+    def edit(layout, cell):
+        inst = next(i for i in cell.each_inst() if i.cell.name.startswith(prefix))
+        cell.insert(db.CellInstArray(inst.cell_index, db.Trans(inst.trans.disp.x, inst.trans.disp.y + dy)))
+    return edit
+
+
 def move_device(prefix, dy):
     def edit(layout, cell):
         moved = 0
@@ -109,7 +167,7 @@ CASES = {
     "lu2_untied": (keep_conts(5460, 0), {"LU2": {"untied"}}),
     "lu2_one_tie": (keep_conts(5460, 1), {}),
     "lu2_psd_across_ring": (add(PSD, GAP_X, N_MIDDLE[0], GAP_X + GRID, N_MIDDLE[1]),
-                            {"LU2": {"open"}, "LU4": {"psd outside"}}),
+                            {"LU2": {"open"}, "LU3": {"near"}, "LU4": {"psd outside"}}),
     # LU3: the template puts NMOS Activ (top 1220) and PMOS Activ (bottom 3860) exactly 2.64 apart
     "lu3_nmos_up": (move_device("sg13_lv_nmos", GRID), {"LU3": {"near"}}),
     "lu3_pmos_down": (move_device("sg13_lv_pmos", -GRID), {"LU3": {"near"}}),
@@ -125,6 +183,50 @@ CASES = {
     "lu5_poly_into_ring": (add(GATPOLY, 570, 1610, 1520, P_MIDDLE[0] + GRID), {"LU5": {"over ring"}}),
     "lu5_poly_to_ring_edge": (add(GATPOLY, 570, 1610, 1520, P_MIDDLE[0]), {}),
     "lu5_poly_across_ring": (add(GATPOLY, 570, 1610, 700, 2050), {"LU5": {"over ring"}}),
+    # from a probe of the deck: rings closed or tied by the wrong means
+    "probe_metal_bridge": (both(cut(ACTIV, GAP_X, P_MIDDLE[0], GAP_X + GRID, P_MIDDLE[1]),
+                                add(METAL1, 200, 1700, 405, 1960), add(CONT, 220, 1750, 380, 1910)),
+                           {"LU1": {"open"}}),
+    "probe_poly_bridge": (both(cut(ACTIV, GAP_X, P_MIDDLE[0], GAP_X + GRID, P_MIDDLE[1]),
+                               add(GATPOLY, 200, 1680, 405, 1980)), {"LU1": {"open"}, "LU5": {"over ring"}}),
+    "probe_corner_point": (both(cut(ACTIV, 2000, 1680, 2550, 1980), add(ACTIV, 2000, 1380, 2550, 1680),
+                                add(PSD, 1970, 1350, 2220, 1650)), {"LU1": {"open"}}),
+    "probe_cont_beside_ring": (both(keep_conts_where(lambda b: b.center().y != 0),
+                                    add(METAL1, 1070, 100, 1330, 360), add(CONT, 1120, 150, 1280, 310)),
+                               {"LU1": {"untied"}}),
+    "probe_stray_vss_label": (both(keep_conts_where(lambda b: b.center().y != 0),
+                                   add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2080, 1680, 2380, 1980),
+                                   label(TEXT, "VSS", 2230, 1830)), {"LU1": {"untied"}}),
+    "probe_split_rail_labelled": (both(cut(METAL1, 900, -220, 1100, 220), cut(PIN, 900, -220, 1100, 220),
+                                       keep_conts_where(lambda b: not (b.center().y == 0 and b.left > 900)),
+                                       label(TEXT, "VSS", 400, 0)), {"LU1": {"untied"}}),
+    "probe_split_rail_joined_on_metal2": (both(cut(METAL1, 900, -220, 1100, 220), cut(PIN, 900, -220, 1100, 220),
+                                               keep_conts_where(lambda b: not (b.center().y == 0 and b.left > 900)),
+                                               add((19, 0), 300, -95, 490, 95), add((19, 0), 1900, -95, 2090, 95),
+                                               add((10, 0), 200, -150, 2190, 150)), {"LU1": {"untied"}}),
+    "probe_p_ring_also_on_vdd": (both(add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2100, 1700, 2360, 5460)),
+                                 {"LU1": {"on VDD"}}),
+    "probe_p_ring_only_on_vdd": (both(keep_conts_where(lambda b: b.center().y != 0),
+                                      add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2100, 1700, 2360, 5460)),
+                                 {"LU1": {"untied", "on VDD"}}),
+    "probe_rails_shorted": (add(METAL1, 2100, 0, 2360, 5460), {"LU1": {"on VDD"}, "LU2": {"on VSS"}}),
+    "probe_labels_on_pin_layer": (move_labels(PIN), {"LU1": {"untied"}, "LU2": {"untied"}}),
+    "probe_rail_half_in_child": (rail_half_in_child, {}),
+    # from a probe of the deck: junctions outside the rings or too near
+    "probe_p_diode_near_nmos": (both(add(ACTIV, 600, 2970, 1800, 3300), add(CONT, 1120, 3060, 1280, 3220)),
+                                {"LU3": {"near"}}),
+    "probe_n_diode_near_pmos": (add(ACTIV, 1600, 1300, 2040, 1470), {"LU3": {"near"}}),
+    "probe_n_diffusion_between_rings": (add(ACTIV, 600, 2020, 1800, 2180), {"LU1": {"open"}, "LU3": {"near"}}),
+    "probe_rings_joined": (add(ACTIV, -150, 1980, 150, 2460), {"LU1": {"open"}, "LU3": {"near"}}),
+    "probe_nmos_outside_ring": (extra_device("sg13_lv_nmos", -1850), {"LU1": {"open"}}),
+    "probe_psd_gap_in_band": (cut(PSD, 1000, -180, 1005, 180), {"LU1": {"open"}, "LU4": {"frame open"}}),
+    "probe_nwell_pocket_in_nmos": (add(NWELL, 300, 300, 500, 500), {"LU4": {"nwell"}}),
+    # from a probe of the deck: sound layouts that must pass
+    "probe_p_stub_on_column": (both(add(ACTIV, 150, 600, 330, 800), add(PSD, 180, 540, 360, 860)), {}),
+    "probe_p_stub_on_band": (both(add(ACTIV, 1000, 150, 1300, 260), add(PSD, 930, 150, 1370, 330)), {}),
+    "probe_mirrored": (transform_all(db.Trans(db.Trans.M90, WIDTH, 0)), {}),
+    "probe_upside_down": (transform_all(db.Trans(db.Trans.M0, 0, 5460)),
+                          {"LU1": {"untied"}, "LU2": {"untied"}, "LU4": {"nwell", "frame open", "psd outside"}}),
 }
 
 

@@ -81,24 +81,39 @@ both heights.
 The kit's DRC deck checks latch-up only as tie distances. `rules/latchup.drc` checks the rings
 themselves, beside it. `make latchup` runs it on every cell GDS with the template's numbers, which
 `python -m corvane.template rd` turns into `-rd` options, and prints the marker count of each rule.
-Any marker fails the target, and so does a missing or unreadable GDS.
+Any marker fails the target, and so does a missing or unreadable GDS or a missing number.
+
+The deck sorts Activ by implant and well. P+ tie is Activ under pSD outside NWell, and N+ tie is
+Activ in NWell without pSD. An N+ junction is any other Activ outside NWell (NMOS sources and
+drains, diodes), and a P+ junction is any other Activ in NWell. A ring is closed when its tie
+Activ has a hole that still exists after the tie is shrunk by 1 nm, so a ring that meets itself
+only at a corner point is open. A ring is tied when it holds a Cont that lies inside the tie Activ
+and inside the rail, which is the Metal1 shape that carries the rail's label (text on `Metal1`
+8/25) and runs along the cell's whole bottom (`VSS`) or top (`VDD`) edge.
 
 | rule | requirement |
 |---|---|
-| LU1 | Every NMOS gate (GatPoly over Activ without pSD, outside NWell) lies in a hole of the P+ tie Activ (Activ under pSD, outside NWell). That ring is at least `ring_width` wide and holds a Cont inside the Metal1 labelled `VSS`. |
-| LU2 | Every PMOS gate lies in a hole of the N+ tie Activ (Activ in NWell without pSD), which is at least `ring_width` wide and holds a Cont inside the Metal1 labelled `VDD`. |
-| LU3 | The Activ of NMOS and PMOS devices is at least `n_to_p_min` apart. |
-| LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and pSD elsewhere lies only in the PMOS window or the NMOS window. |
+| LU1 | Every N+ junction lies in a closed P+ ring tied to `VSS`. A band of `ring_width` around the ring's hole is all tie Activ, and no P+ tie Cont lies in the `VDD` rail. |
+| LU2 | Every P+ junction lies in a closed N+ ring tied to `VDD`, with the same width rule, and no N+ tie Cont lies in the `VSS` rail. |
+| LU3 | N+ and P+ junctions are at least `n_to_p_min` apart. |
+| LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and other pSD lies only in the PMOS window or the NMOS window. |
 | LU5 | No GatPoly lies over tie Activ. |
 
-The width check of LU1 and LU2 covers all tie Activ of a cell, not only the rings that hold a
-gate. A ring counts as tied only through Metal1 that carries the rail's label in the same cell,
-so a ring tied through Metal2 would be reported as untied. LU4 needs a row cell (a `prBoundary`
-from the origin to the template height) and does not run on a block yet.
-`tests/test_latchup.py` runs the deck on 24 cases made from `corvane_inv_2`, each one grid step
-past or inside a limit, and on missing, empty, garbled and cut-short GDS files. Five `[[fault]]`
-entries in `signoff/corvane.toml` plant one layout fault per rule, and signoff's `faults` check
-requires `make latchup` to catch each of them.
+The deck takes one row cell, whose `prBoundary` runs from the origin to the template height. It
+does not run on a block yet. A ring tied to its rail through Metal2 is reported as untied, because
+the rule asks for a joint on Metal1. LU4 allows pSD anywhere in the NMOS window (the tap fills it)
+and does not require the PMOS window, because a PMOS outside pSD is caught by LU5 and by LVS.
+
+`tests/test_latchup.py` runs the deck on 47 cases made from `corvane_inv_2` in
+`tests/cases/latchup_cases.py`. 24 of them sit just past or just inside a limit of each rule.
+The other 23 came from a probe of the deck as first committed (1b980f9). Run on that version,
+it passed 10 of them that must fail (among them a Cont beside the ring, a stray `VSS` label, a P+
+ring also tied to `VDD`, an ungated P+ diode near the NMOS, rings joined by Activ and a ring
+closed at a corner point), failed one sound layout (a P+ stub on the side column) and reported
+too few rules on two more. The tests also feed the deck missing, empty, garbled and
+cut-short GDS files, a missing and a non-numeric number, an unknown top cell and a cell that is
+not a row cell, all of which must fail. Five `[[fault]]` entries in `signoff/corvane.toml` plant
+one layout fault per rule, and signoff's `faults` check requires `make latchup` to catch each.
 
 ## Releases
 
