@@ -148,25 +148,25 @@ def test_truncated_gds(tmp_path):
     assert "latchup PASS" not in output
 
 
-def test_two_top_cells(tmp_path):
+def orphan_gds(tmp_path):
+    """corvane_inv_2 with a second, empty top cell beside it."""
     need_inv_2()
     layout, _ = cases.read(INV_2)
     layout.create_cell("stray")
     gds = tmp_path / "two.gds"
     layout.write(str(gds))
-    code, output = run_deck(gds, tmp_path)
+    return gds
+
+
+def test_two_top_cells(tmp_path):
+    code, output = run_deck(orphan_gds(tmp_path), tmp_path)
     assert code != 0
     assert "multiple top cells" in output
 
 
 def test_named_top_cell_beside_an_orphan(tmp_path):
-    need_inv_2()
-    layout, _ = cases.read(INV_2)
-    layout.create_cell("stray")
-    gds = tmp_path / "two.gds"
-    layout.write(str(gds))
     options = rd_options() + ["-rd", "topcell=corvane_inv_2"]
-    code, output = run_deck(gds, tmp_path, options)
+    code, output = run_deck(orphan_gds(tmp_path), tmp_path, options)
     assert code == 0, output
     assert "latchup PASS corvane_inv_2" in output
 
