@@ -5,12 +5,33 @@ with an empty `HOME` on the landing's own last commit. CPU time is user plus sys
 stage and all its children, as bash's `time` reports it. CI must end within 60 minutes on a 2-core
 machine, so the whole run is held to about 100 CPU minutes.
 
+## Latch-up rules LU1 to LU5
+
+Two runs of `bash .ci/run` on commit 754f5f3 ("Latch-up tests: one helper for the orphan top
+cell"), one with all 8 cores of the machine and one held to 2 cores by `taskset -c 0,1`. The
+commit after it changes this file only. Both clones sat beside the working tree under `/work`, so
+signoff's `lock` check compared the locked files.
+
+| stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
+|---|---|---|---|---|---|
+| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 17.0 | 16.4 | 15.1 | 14.6 |
+| layout of both cells and LEF (`make all`) | 5 (with venv) | 0.9 | 0.9 | 0.8 | 0.8 |
+| latch-up rules (`make latchup`, 2 cells) | none in the plan | 3.9 | 3.9 | 4.0 | 4.0 |
+| extraction (`signoff extract`) | 35 (with characterisation) | 1.1 | 1.9 | 0.8 | 1.1 |
+| characterisation (`make lib`, 6 ngspice processes) | 35 (with extraction) | 3.3 | 11.7 | 5.7 | 11.0 |
+| pytest (376 tests) | 5 | 51.2 | 155.0 | 83.3 | 136.7 |
+| `signoff run signoff/corvane.toml` | 40 | 19.1 | 66.3 | 31.2 | 51.6 |
+| whole `.ci/run` | 100 | 96.5 | 256.3 | 141.1 | 220.0 |
+
+The 2-core run is the estimate for a 2-core machine: 141 s of wall time, far inside 60 minutes.
+Each run of KLayout costs about 2 s of CPU time, most of it in starting the program.
+`tests/test_latchup.py` starts it 62 times (47 layout cases and 15 input and option cases), so
+pytest's CPU time grew from 20 s to about 140 s, half of its budget. The five latch-up faults
+took 12 s (8 cores) and 18 s (2 cores) of wall time in to signoff's `faults` check.
+
 ## Repairs from the review of the first landing
 
-Two runs of `bash .ci/run` on commit 1adb6a8 ("LEF tests keep only the antenna figures"), one
-with all 8 cores of the machine and one held to 2 cores by `taskset -c 0,1`. The commit after it
-changes this file and the design review only. Both clones sat beside the working tree under
-`/work`, so signoff's `lock` check compared the locked files.
+Measured on commit 1adb6a8 ("LEF tests keep only the antenna figures"), in the same way.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
 |---|---|---|---|---|---|
@@ -21,12 +42,6 @@ changes this file and the design review only. Both clones sat beside the working
 | pytest (314 tests) | 5 | 13.5 | 19.5 | 14.7 | 16.1 |
 | `signoff run signoff/corvane.toml` | 40 | 9.3 | 39.0 | 22.6 | 38.2 |
 | whole `.ci/run` | 100 | 58.1 | 107.2 | 68.2 | 91.3 |
-
-The 2-core run is the estimate for a 2-core machine: 68 s of wall time, far inside 60 minutes.
-The 55 new tests (template limits, device finishing steps, tap originality) added about 3 s to
-pytest. Characterisation took 18.2 s of CPU time on 8 cores and 13.7 s on 2 for `corvane_inv_2`
-at two corners. The difference is the machine's own spread between runs, because both run the
-same six ngspice processes.
 
 ## Earlier landings
 
