@@ -27,7 +27,7 @@ The 2-core run is the estimate for a 2-core machine: 141 s of wall time, far ins
 Each run of KLayout costs about 2 s of CPU time, most of it in starting the program.
 `tests/test_latchup.py` starts it 62 times (47 layout cases and 15 input and option cases), so
 pytest's CPU time grew from 20 s to about 140 s, half of its budget. The five latch-up faults
-took 12 s (8 cores) and 18 s (2 cores) of wall time in to signoff's `faults` check.
+took 12 s (8 cores) and 18 s (2 cores) of wall time in signoff's `faults` check.
 
 ## Repairs from the review of the first landing
 
