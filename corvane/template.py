@@ -1,6 +1,7 @@
 """Row template loader."""
 
 import math
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -348,7 +349,6 @@ def latchup_values(t):
 
 def main(argv=None):
     """`python -m corvane.template rd [TEMPLATE]` prints the -rd options of rules/latchup.drc."""
-    import sys
     args = sys.argv[1:] if argv is None else argv
     if not args or args[0] != "rd" or len(args) > 2:
         print("usage: python -m corvane.template rd [TEMPLATE]", file=sys.stderr)

@@ -1,9 +1,6 @@
-"""Cases for our latch-up rules (rules/latchup.drc), made from the real corvane_inv_2.
+"""Latch-up rule cases made from corvane_inv_2.
 
-Each case edits a copy of build/gds/corvane_inv_2.gds with klayout.db and writes it to a GDS in
-the test's own folder; no case GDS is committed. CASES maps a case name to its edit and to the
-rule parts that must report markers (an empty dict: the case must pass). A case "past" a limit
-sits one grid step (5 nm) beyond it; its partner "inside" sits on the limit or one step inside.
+CASES maps each case to its edit and to the rule parts that must report markers (none: it must pass).
 """
 
 import klayout.db as db
@@ -94,13 +91,11 @@ def move_labels(key):
     return edit
 
 
-def transform_all(trans, skip=()):
-    """Transform every shape and instance of the top cell, except the layers in `skip`."""
+def transform_all(trans):
+    """Transform every shape and instance of the top cell."""
     def edit(layout, cell):
         for index in layout.layer_indexes():
-            info = layout.get_info(index)
-            if (info.layer, info.datatype) not in skip:
-                cell.shapes(index).transform(trans)
+            cell.shapes(index).transform(trans)
         for inst in cell.each_inst():
             inst.transform(trans)
     return edit

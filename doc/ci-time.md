@@ -9,7 +9,7 @@ machine, so the whole run is held to about 100 CPU minutes.
 
 Two runs of `bash .ci/run` on commit 754f5f3 ("Latch-up tests: one helper for the orphan top
 cell"), one with all 8 cores of the machine and one held to 2 cores by `taskset -c 0,1`. The
-commit after it changes this file only. Both clones sat beside the working tree under `/work`, so
+commits after it change this file, drop an unused parameter of a case helper and move an import. Both clones sat beside the working tree under `/work`, so
 signoff's `lock` check compared the locked files.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
