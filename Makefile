@@ -17,7 +17,8 @@ export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
 .PHONY: all venv cells lef latchup extract lib views datasheets pictures test pytest signoff pending clean
 
-all: cells lef
+# Every view of every drawn cell under build/: GDS, LEF, extracted netlists and Liberty at the CI corners
+all: cells lef extract lib
 
 venv: .venv/installed
 
@@ -81,7 +82,7 @@ pictures: cells | venv
 
 # What CI runs, each stage timed
 test: | venv
-	time $(MAKE) --no-print-directory all
+	time $(MAKE) --no-print-directory cells lef
 	time $(MAKE) --no-print-directory latchup
 	time $(MAKE) --no-print-directory extract
 	time $(MAKE) --no-print-directory lib
@@ -91,7 +92,7 @@ test: | venv
 pytest: | venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all lib
+signoff: all
 	signoff run signoff/corvane.toml
 
 pending:

@@ -156,7 +156,7 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - Not built yet. ``dfrbp_1`` drawn at 5.46 um without a change of height (step 7) is the
        check that the height holds. The stick diagram of ``mux2_1`` also shows ``S`` and ``Sb``
        crossing full-channel straps, which Metal1 alone cannot close in a combinational cell. That
-       risk is the row ``brief:risk:mux2_1-crossing`` in ``signoff/pending``.
+       risk is the row ``release:risk:mux2_1-crossing`` in ``signoff/pending``.
    * - R12
      - The line driver draws about 25 to 30 mA at all times, and the kit allows 1 mA per um of
        Metal1 and 0.4 mA per Via1 cut. Wiring at template widths would be some 30 times too
@@ -188,7 +188,7 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - ``make compare`` times the kit's restricted block from Liberty that our characteriser writes
        for the kit's cells. The whole-library run is labelled as timed on the kit's Liberty.
      - Not built yet (step 6). Until then each datasheet states the bias beside its ratios to the
-       kit's Liberty, and ``brief:compare:kit`` stays in ``signoff/pending``.
+       kit's Liberty, and ``release:compare:kit`` stays in ``signoff/pending``.
    * - R16
      - Once ``fill`` and weaker buffers exist, synthesis may leave out ``tap``, ``inv_2`` or
        ``buf_8``, and ``routed`` fails.
@@ -234,7 +234,7 @@ project's own ``README.md`` and ``doc/linedrv.md``.
        the release commit, with every corner's Liberty rebuilt and compared. Step 9 is repeated
        after the drivers (step 10).
      - Not built yet. ``make corners`` comes in step 9. The case is held by the row
-       ``brief:issue6:corners-at-release`` in ``signoff/pending``.
+       ``release:issue6:corners-at-release`` in ``signoff/pending``.
    * - S2
      - The plan did not say where the line driver's 75 ohm terminations return. Returned to
        ``VSS`` or to ``VDDIO``/2, they need different device sizes, levels and metal widths.
@@ -245,5 +245,5 @@ project's own ``README.md`` and ``doc/linedrv.md``.
        terminations return to the negative supply. The sign-off fixture and both drivers'
        benches must use this termination.
      - Not built yet. The drivers, their fixture and their benches come with the driver study
-       (step 10). The case is held by the row ``brief:issue6:termination-return`` in
+       (step 10). The case is held by the row ``release:issue6:termination-return`` in
        ``signoff/pending``.

@@ -39,19 +39,30 @@ You need the tools below on `PATH`, with `PDK_ROOT` pointing at the folder that 
 Two commands cover normal work:
 
 ```
-make          # builds every cell GDS under build/gds and its LEF under build/lef
-make latchup  # our latch-up rules LU1 to LU5 on every cell GDS
-make test     # what CI runs: layout, latch-up rules, extraction, characterisation, pytest, signoff, then signoff/pending
+make          # the library: every view of every drawn cell under build/
+make test     # what CI runs: the library, latch-up rules, pytest, signoff, then signoff/pending
 ```
 
-`make` creates `.venv` from `requirements.txt` on its first run. `make lib` extracts every cell
-with `signoff extract` and characterises the netlists at the two CI corners into
-`build/lib/corvane_tt_1p20V_25C.lib` and `build/lib/corvane_ss_1p08V_125C.lib`, using one
-ngspice process per arc table on every core. After a layout or characterisation change, run
-`make views` and commit what it writes: the LEF in `lef/` and the Liberty in `lib/` (signoff's
-`rebuilt` check compares both with the ones just built), the `specify` delays in each
-`cells/NAME/corvane_NAME.v`, and the datasheets in `doc/cells/`. `make pictures` renders the
-layout pictures that the datasheets show.
+`make` creates `.venv` from `requirements.txt` on its first run. It then draws every cell into
+`build/gds`, writes its LEF abstract into `build/lef`, extracts it with `signoff extract` into
+`build/extracted`, and characterises the netlists at the two CI corners into
+`build/lib/corvane_tt_1p20V_25C.lib` and `build/lib/corvane_ss_1p08V_125C.lib`, with one ngspice
+process per arc table on every core.
+
+The other targets build or check one part:
+
+| target | what it does |
+|---|---|
+| `make cells`, `make lef` | GDS and LEF only |
+| `make extract`, `make lib` | extracted netlists, and Liberty at the CI corners from them |
+| `make latchup` | our latch-up rules LU1 to LU5 on every cell GDS |
+| `make pytest`, `make signoff` | the tests, and `signoff run signoff/corvane.toml` |
+| `make views` | copies the built LEF and Liberty into `lef/` and `lib/`, then runs `make datasheets` |
+| `make datasheets` | the `specify` delays in each `cells/NAME/corvane_NAME.v` and the datasheets in `doc/cells/` |
+| `make pictures` | the layout pictures that the datasheets show |
+
+After a layout or characterisation change, run `make views` and commit what it writes. signoff's
+`rebuilt` check compares the committed LEF and Liberty with the ones just built.
 
 Each cell's `cells/NAME/corvane_NAME.toml` gives its function, its drive (which scales the load
 axis of its tables) and the kit cell that its datasheet compares it with.
@@ -65,7 +76,7 @@ signoff/corvane.toml` judges the drawn cells (kit DRC, abutment in every flip, L
 LEF, originality), their Verilog and Liberty models at both CI corners (it simulates the
 extracted cells again and compares them with the tables), and the routed block. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which also holds a `brief:` row for each cell, view, corner, rule and study not
+`signoff/pending`, which also holds a `release:` row for each cell, view, corner, rule and study not
 built yet.
 
 signoff's `original` check requires that no cell equals a kit cell in diffusion, poly and first

@@ -160,7 +160,7 @@ Metal2 jumpers under OBS that the plan allows in sequential cells.
 The NMOS pairs (`MN4`-`MN3` and `MN2`-`MN1`) share their diffusion in this order, but the PMOS
 pairs do not, so `net4` and `net5` need tracks. The busiest cuts (2|3 to 4|5) need four. The `S`
 and `Sb` runs cross the `A1` and `S` straps, which Metal1 alone cannot do in a combinational cell.
-That is an open risk for the `mux2_1` issue, listed as `brief:risk:mux2_1-crossing` in
+That is an open risk for the `mux2_1` issue, listed as `release:risk:mux2_1-crossing` in
 `signoff/pending`.
 
 The channel holds as many minimum-pitch wires (M1.a + M1.b = 0.34 um) as below.
