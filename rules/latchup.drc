@@ -70,16 +70,38 @@ pdiff = activ & psd & nwell     # PMOS source, drain and any other P+ junction i
 # A rail is Metal1 that carries the rail's label and runs along the whole bottom or top edge.
 # A label on a stray Metal1 island therefore ties nothing.
 edge = 0.001
-vss_rail = metal1.interacting(text.texts("VSS")).covering(rect(0, -edge, width, edge))
-vdd_rail = metal1.interacting(text.texts("VDD")).covering(rect(0, t["height"] - edge, width, t["height"] + edge))
-p_cont = cont.inside(ptap)
-n_cont = cont.inside(ntap)
-ptap_tied = ptap.interacting(p_cont.inside(vss_rail))
-ntap_tied = ntap.interacting(n_cont.inside(vdd_rail))
+vss_reach = metal1.interacting(text.texts("VSS")).covering(rect(0, -edge, width, edge))
+vdd_reach = metal1.interacting(text.texts("VDD")).covering(rect(0, t["height"] - edge, width, t["height"] + edge))
 
-# Take holes of the tie shrunk by 1 nm, so that a ring closed only at a corner point counts as open.
+# Merging joins Metal1 that meets a rail only at a corner point, and such a joint must not tie a ring.
+# Find the rails again on Metal1 shrunk by 1 nm and grow them back, then tie rings to these alone.
+metal1_core = metal1.sized(-0.001)
+vss_rail = metal1_core.interacting(text.texts("VSS")).covering(rect(edge, -edge, width - edge, edge)).sized(0.001)
+vdd_rail = metal1_core.interacting(text.texts("VDD"))
+                      .covering(rect(edge, t["height"] - edge, width - edge, t["height"] + edge)).sized(0.001)
+
+# A Cont ties a ring only when it lies wholly on the tie Activ and wholly under the rail.
+# Any overlap with the tie and with Metal1 that reaches the other rail, even at a corner point, shorts them.
+p_cont = cont.overlapping(ptap)
+n_cont = cont.overlapping(ntap)
+ptap_tied = ptap.interacting(cont.inside(ptap).inside(vss_rail))
+ntap_tied = ntap.interacting(cont.inside(ntap).inside(vdd_rail))
+
+# Shrink the tie by 1 nm, so that a ring closed only at a corner point counts as open
+# and tie Activ that meets the ring only at a corner point is not part of it.
+def core(tie)
+  tie.sized(-0.001)
+end
+
 def closed(tie)
-  tie.sized(-0.001).holes.sized(-0.001)
+  core(tie).holes.sized(-0.001)
+end
+
+# Tie Activ left inside a ring's hole, not joined to the ring, is a drain or finger drawn with the
+# tie implant. A butted source stays joined to the ring across the pSD edge and is not an island.
+def islands(tie)
+  inner = core(tie)
+  inner.inside(inner.holes).sized(0.001)
 end
 
 # A ring is narrow where a band of ring_width around its hole is not all tie Activ.
@@ -93,7 +115,8 @@ lu1 = {
   "open" => ndiff.not_inside(p_holes),
   "untied" => ndiff.inside(p_holes).not_inside(closed(ptap_tied)),
   "narrow" => narrow(ptap, p_holes, t["ring_width"]),
-  "on VDD" => p_cont.inside(vdd_rail),
+  "on VDD" => p_cont.overlapping(vdd_reach),
+  "island" => islands(ptap),
 }
 
 # LU2: every P+ junction in NWell inside a closed N+ ring of ring_width, tied to VDD
@@ -102,7 +125,8 @@ lu2 = {
   "open" => pdiff.not_inside(n_holes),
   "untied" => pdiff.inside(n_holes).not_inside(closed(ntap_tied)),
   "narrow" => narrow(ntap, n_holes, t["ring_width"]),
-  "on VSS" => n_cont.inside(vss_rail),
+  "on VSS" => n_cont.overlapping(vss_reach),
+  "island" => islands(ntap),
 }
 
 # LU3: N+ and P+ junctions at least n_to_p_min apart

@@ -1,4 +1,4 @@
-"""Our latch-up rules (rules/latchup.drc) on cases made from the real corvane_inv_2."""
+"""Our latch-up rules (rules/latchup.drc) on cases made from the real corvane_inv_2 and corvane_tap."""
 
 import os
 import re
@@ -16,8 +16,9 @@ from tests.cases import latchup_cases as cases
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "rules" / "latchup.drc"
-INV_2 = ROOT / "build/gds/corvane_inv_2.gds"
-TAP = ROOT / "build/gds/corvane_tap.gds"
+GDS = ROOT / "build/gds"
+INV_2 = GDS / "corvane_inv_2.gds"
+TAP = GDS / "corvane_tap.gds"
 RULES = ["LU1", "LU2", "LU3", "LU4", "LU5"]
 LINE = re.compile(r"^(LU\d) (pass|FAIL) (\S+): markers (\d+) \(([^)]*)\); ")
 
@@ -64,21 +65,26 @@ def counts(output):
     return found
 
 
+def need(gds):
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run make cells first")
+
+
 def need_inv_2():
-    if not INV_2.is_file():
-        pytest.fail(f"{INV_2} is missing: run make cells first")
+    need(INV_2)
 
 
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     """Every case made and run once, in parallel, each in its own folder."""
-    need_inv_2()
+    need(INV_2)
+    need(TAP)
     base = tmp_path_factory.mktemp("latchup")
 
     def one(name):
         folder = base / name
         folder.mkdir()
-        gds = cases.make(name, INV_2, folder / f"{name}.gds")
+        gds = cases.make(name, GDS / f"{cases.source_cell(name)}.gds", folder / f"{name}.gds")
         return name, run_deck(gds, folder)
 
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
@@ -88,21 +94,21 @@ def results(tmp_path_factory):
 @pytest.mark.parametrize("name", list(cases.CASES))
 def test_case(results, name):
     code, output = results[name]
+    cell = cases.source_cell(name)
     want = cases.expected(name)
     got = {rule: {part for part, n in parts.items() if n} for rule, parts in counts(output).items()}
     got = {rule: parts for rule, parts in got.items() if parts}
     assert got == want, output
     if want:
         assert code != 0, output
-        assert "latchup FAIL corvane_inv_2: " + " ".join(sorted(want)) in output
+        assert f"latchup FAIL {cell}: " + " ".join(sorted(want)) in output
     else:
         assert code == 0, output
-        assert "latchup PASS corvane_inv_2" in output
+        assert f"latchup PASS {cell}" in output
 
 
 def test_tap_passes(tmp_path):
-    if not TAP.is_file():
-        pytest.fail(f"{TAP} is missing: run make cells first")
+    need(TAP)
     code, output = run_deck(TAP, tmp_path)
     assert code == 0, output
     assert all(sum(parts.values()) == 0 for parts in counts(output).values())

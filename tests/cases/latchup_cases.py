@@ -1,4 +1,4 @@
-"""Latch-up rule cases made from corvane_inv_2.
+"""Latch-up rule cases made from corvane_inv_2 and corvane_tap.
 
 CASES maps each case to its edit and to the rule parts that must report markers (none: it must pass).
 """
@@ -10,6 +10,7 @@ WIDTH = 2400  # corvane_inv_2 in nm
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 PIN = (8, 2)
 TEXT = (8, 25)
@@ -129,6 +130,11 @@ def move_device(prefix, dy):
     return edit
 
 
+def flatten(layout, cell):
+    """Flatten the devices into the top cell, so that a cut reaches their own layers."""
+    cell.flatten(True)
+
+
 def both(*edits):
     def edit(layout, cell):
         for one in edits:
@@ -145,6 +151,13 @@ def unchanged(layout, cell):
 P_MIDDLE = (1680, 1980)
 N_MIDDLE = (2460, 2760)
 GAP_X = 300
+# NMOS and PMOS Activ run from x 540 to 1860 with the drain between the gates (1010..1390)
+NMOS = (480, 1220)
+PMOS = (3860, 4980)
+DRAIN_X = (1010, 1390)
+# strap and Cont right of the NMOS and PMOS, clear of the cell's own Metal1
+STRAP_X = (2100, 2360)
+CONT_X = (2150, 2310)
 CASES = {
     # LU1
     "lu1_real_cell": (unchanged, {}),
@@ -222,11 +235,63 @@ CASES = {
     "probe_mirrored": (transform_all(db.Trans(db.Trans.M90, WIDTH, 0)), {}),
     "probe_upside_down": (transform_all(db.Trans(db.Trans.M0, 0, 5460)),
                           {"LU1": {"untied"}, "LU2": {"untied"}, "LU4": {"nwell", "frame open", "psd outside"}}),
+    # Cont only partly on the tie or partly under the rail: one grid step of overlap joins the rails
+    "lu1_cont_partly_under_vdd": (both(add(CONT, CONT_X[0], 1750, CONT_X[1], 1910),
+                                       add(METAL1, STRAP_X[0], 1910 - GRID, STRAP_X[1], 5460)), {"LU1": {"on VDD"}}),
+    "lu1_cont_beside_vdd": (both(add(CONT, CONT_X[0], 1750, CONT_X[1], 1910),
+                                 add(METAL1, STRAP_X[0], 1910, STRAP_X[1], 5460)), {}),
+    "lu1_cont_partly_on_ring": (both(add(CONT, CONT_X[0], P_MIDDLE[1] - GRID, CONT_X[1], P_MIDDLE[1] + 155),
+                                     add(METAL1, STRAP_X[0], 1920, STRAP_X[1], 5460)), {"LU1": {"on VDD"}}),
+    "lu1_cont_above_ring": (both(add(CONT, CONT_X[0], P_MIDDLE[1], CONT_X[1], P_MIDDLE[1] + 160),
+                                 add(METAL1, STRAP_X[0], 1920, STRAP_X[1], 5460)), {}),
+    "lu2_cont_partly_under_vss": (both(add(CONT, CONT_X[0], 2520, CONT_X[1], 2680),
+                                       add(METAL1, STRAP_X[0], 0, STRAP_X[1], 2520 + GRID)), {"LU2": {"on VSS"}}),
+    "lu2_cont_partly_on_ring": (both(add(CONT, CONT_X[0], N_MIDDLE[0] - 155, CONT_X[1], N_MIDDLE[0] + GRID),
+                                     add(METAL1, STRAP_X[0], 0, STRAP_X[1], 2520)), {"LU2": {"on VSS"}}),
+    # corvane_tap: a Cont one grid step onto the top of the P+ tie, under Metal1 run down from the N+ strap
+    "tap_cont_partly_on_tie": (both(add(CONT, 160, 1980 - GRID, 320, 2135), add(METAL1, 160, 1975, 320, 2610)),
+                               {"LU1": {"on VDD"}}),
+    # Metal1 island meeting the strap from the rail only at a corner point, or along one grid step
+    "lu1_tie_on_corner_island": (both(keep_conts(0, 0), add(METAL1, 1840, 0, STRAP_X[0], P_MIDDLE[0]),
+                                      add(METAL1, STRAP_X[0], P_MIDDLE[0], STRAP_X[1], 1940),
+                                      add(CONT, CONT_X[0], 1730, CONT_X[1], 1890)), {"LU1": {"untied"}}),
+    "lu1_tie_on_edge_island": (both(keep_conts(0, 0), add(METAL1, 1840, 0, STRAP_X[0], P_MIDDLE[0]),
+                                    add(METAL1, STRAP_X[0] - GRID, P_MIDDLE[0], STRAP_X[1], 1940),
+                                    add(CONT, CONT_X[0], 1730, CONT_X[1], 1890)), {}),
+    "lu2_tie_on_corner_island": (both(keep_conts(5460, 0), add(METAL1, 1840, N_MIDDLE[1], STRAP_X[0], 5460),
+                                      add(METAL1, STRAP_X[0], 2500, STRAP_X[1], N_MIDDLE[1]),
+                                      add(CONT, CONT_X[0], 2550, CONT_X[1], 2710)), {"LU2": {"untied"}}),
+    # drain or finger drawn with the tie implant
+    "lu1_drain_under_psd": (add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1]), {"LU1": {"island"}}),
+    "lu2_drain_out_of_psd": (both(flatten, cut(PSD, DRAIN_X[0], PMOS[0], DRAIN_X[1], PMOS[1])), {"LU2": {"island"}}),
+    "lu2_finger_in_nsd": (both(flatten, cut(PSD, 540, 3560, 1010, 5280), add(NSD, 540, 3560, 1010, 5280)),
+                          {"LU2": {"island"}, "LU5": {"over ring"}}),
+    "lu1_stub_off_column": (both(add(ACTIV, 150 + GRID, 600, 330, 800), add(PSD, 150, 540, 360, 860)),
+                            {"LU1": {"island"}}),
+    "lu1_stub_on_column": (both(add(ACTIV, 150, 600, 330, 800), add(PSD, 150, 540, 360, 860)), {}),
+    # outer sources butted to the side columns, split only by the pSD frame and window edge at x 180
+    "lu1_butted_source": (add(ACTIV, 150, NMOS[0], 540, NMOS[1]), {}),
+    "lu2_butted_source": (add(ACTIV, 150, PMOS[0], 540, PMOS[1]), {}),
+    "lu1_butted_drain_under_psd": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]),
+                                        add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1])), {"LU1": {"island"}}),
+    # P+ Activ above the butted source, meeting the ring's P+ only at the corner (180, 1220) or along one grid step
+    "lu1_butted_corner_island": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]), add(ACTIV, 180, NMOS[1], 400, 1400),
+                                      add(PSD, 180, NMOS[1], 400, 1400)), {"LU1": {"island"}}),
+    "lu1_butted_edge_stub": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]), add(ACTIV, 180 - GRID, NMOS[1], 400, 1400),
+                                  add(PSD, 180 - GRID, NMOS[1], 400, 1400)), {}),
 }
 
 
+ON_TAP = {"tap_cont_partly_on_tie"}
+
+
+def source_cell(name):
+    """The cell that case `name` is made from."""
+    return "corvane_tap" if name in ON_TAP else "corvane_inv_2"
+
+
 def make(name, source, path):
-    """Write case `name`, made from the corvane_inv_2 GDS at `source`, to `path`."""
+    """Write case `name`, made from the GDS of its cell at `source`, to `path`."""
     edit, _ = CASES[name]
     layout, cell = read(source)
     edit(layout, cell)

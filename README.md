@@ -87,14 +87,22 @@ The deck sorts Activ by implant and well. P+ tie is Activ under pSD outside NWel
 Activ in NWell without pSD. An N+ junction is any other Activ outside NWell (NMOS sources and
 drains, diodes), and a P+ junction is any other Activ in NWell. A ring is closed when its tie
 Activ has a hole that still exists after the tie is shrunk by 1 nm, so a ring that meets itself
-only at a corner point is open. A ring is tied when it holds a Cont that lies inside the tie Activ
-and inside the rail, which is the Metal1 shape that carries the rail's label (text on `Metal1`
-8/25) and runs along the cell's whole bottom (`VSS`) or top (`VDD`) edge.
+only at a corner point is open. Tie Activ that lies in the hole and is not joined to the ring after
+the same shrink is an island, which is how a drain or a finger drawn with the tie implant shows up.
+A butted source, whose Activ runs into the ring and is split from it only by the pSD edge, stays
+joined to the ring and is not an island.
+
+The rail is the Metal1 shape that carries the rail's label (text on `Metal1` 8/25) and runs along
+the cell's whole bottom (`VSS`) or top (`VDD`) edge. A ring is tied when it holds a Cont that lies
+wholly inside the tie Activ and wholly under the rail. For this test the rail is found on Metal1
+shrunk by 1 nm, so Metal1 that meets the rail only at a corner point ties nothing. A ring is on
+the wrong rail when any Cont overlaps both its tie Activ and Metal1 that reaches the other rail,
+even at a corner point, because a partial Cont still joins them.
 
 | rule | requirement |
 |---|---|
-| LU1 | Every N+ junction lies in a closed P+ ring tied to `VSS`. A band of `ring_width` around the ring's hole is all tie Activ, and no P+ tie Cont lies in the `VDD` rail. |
-| LU2 | Every P+ junction lies in a closed N+ ring tied to `VDD`, with the same width rule, and no N+ tie Cont lies in the `VSS` rail. |
+| LU1 | Every N+ junction lies in a closed P+ ring tied to `VSS`. A band of `ring_width` around the ring's hole is all tie Activ, no P+ tie Cont touches the `VDD` rail, and no P+ island lies in the hole. |
+| LU2 | Every P+ junction lies in a closed N+ ring tied to `VDD`, with the same width rule. No N+ tie Cont touches the `VSS` rail, and no N+ island lies in the hole. |
 | LU3 | N+ and P+ junctions are at least `n_to_p_min` apart. |
 | LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and other pSD lies only in the PMOS window or the NMOS window. |
 | LU5 | No GatPoly lies over tie Activ. |
@@ -102,18 +110,24 @@ and inside the rail, which is the Metal1 shape that carries the rail's label (te
 The deck takes one row cell, whose `prBoundary` runs from the origin to the template height. It
 does not run on a block yet. A ring tied to its rail through Metal2 is reported as untied, because
 the rule asks for a joint on Metal1. LU4 allows pSD anywhere in the NMOS window (the tap fills it)
-and does not require the PMOS window, because a PMOS outside pSD is caught by LU5 and by LVS.
+and does not require the PMOS window, because a PMOS drain left outside pSD is an N+ island under
+LU2 and a gate over N+ Activ fails LU5.
 
-`tests/test_latchup.py` runs the deck on 47 cases made from `corvane_inv_2` in
-`tests/cases/latchup_cases.py`. 24 of them sit just past or just inside a limit of each rule.
-The other 23 came from a probe of the deck as first committed (1b980f9). Run on that version,
-it passed 10 of them that must fail (among them a Cont beside the ring, a stray `VSS` label, a P+
-ring also tied to `VDD`, an ungated P+ diode near the NMOS, rings joined by Activ and a ring
-closed at a corner point), failed one sound layout (a P+ stub on the side column) and reported
-too few rules on two more. The tests also feed the deck missing, empty, garbled and
-cut-short GDS files, a missing and a non-numeric number, an unknown top cell and a cell that is
-not a row cell, all of which must fail. Five `[[fault]]` entries in `signoff/corvane.toml` plant
-one layout fault per rule, and signoff's `faults` check requires `make latchup` to catch each.
+`tests/test_latchup.py` runs the deck on 67 cases in `tests/cases/latchup_cases.py`, made from
+`corvane_inv_2` except for one made from `corvane_tap`. 24 of them sit just past or just inside a
+limit of each rule. 23 came from a probe of the deck as first committed (1b980f9). Run on that
+version, it passed 10 of them that must fail (among them a Cont beside the ring, a stray `VSS`
+label, a P+ ring also tied to `VDD`, an ungated P+ diode near the NMOS, rings joined by Activ and a
+ring closed at a corner point), failed one sound layout (a P+ stub on the side column) and
+reported too few rules on two more. The last 20 cover three classes of fault that a later probe
+found the deck passing: a Cont only partly on the tie or partly under a rail, a tie Cont on Metal1
+that meets the rail only at a corner point, and a drain or finger drawn with the tie implant. They
+include sound butted sources on both rings. Run on the deck of 4cdde1c, 12 of the 13 that must
+fail passed, and the other (a PMOS finger drawn with nSD) failed LU5 alone. The tests also feed
+the deck missing, empty, garbled and cut-short GDS files, a missing and a non-numeric number, an
+unknown top cell and a cell that is not a row cell, all of which must fail. Five `[[fault]]`
+entries in `signoff/corvane.toml` plant one layout fault per rule, and signoff's `faults` check
+requires `make latchup` to catch each.
 
 ## Releases
 
