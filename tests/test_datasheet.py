@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from corvane import cells, datasheet
+from conftest import in_picoseconds
+from corvane import cells, datasheet, tables
 from corvane.cells import CellError
 from corvane.datasheet import DatasheetError
 from corvane.tables import TablesError
@@ -156,3 +157,21 @@ def test_command_writes_the_tap(out, capsys):
     printed = capsys.readouterr().out
     assert "wrote" in printed
     print(printed.strip())
+
+
+@pytest.mark.parametrize("scaled", ["ours", "kit"])
+def test_picosecond_library_gives_the_same_figures(tmp_path, scaled):
+    ours, kit = tables.read(OURS["tt_1p20V_25C"]), tables.read(KIT["tt_1p20V_25C"])
+    reference_load, reference = datasheet.figures("corvane_inv_2", "sg13g2_inv_2", ["A"], ours, kit)
+    if scaled == "ours":
+        ours = tables.read(in_picoseconds(OURS["tt_1p20V_25C"], tmp_path / "ours_ps.lib"))
+    else:
+        kit = tables.read(in_picoseconds(KIT["tt_1p20V_25C"], tmp_path / "kit_ps.lib"))
+    load, found = datasheet.figures("corvane_inv_2", "sg13g2_inv_2", ["A"], ours, kit)
+    print(f"{len(found)} figures with {'our' if scaled == 'ours' else 'the kit'} library in ps")
+    assert load == pytest.approx(reference_load, rel=1e-9, abs=0)
+    assert [(figure.label, figure.unit) for figure in found] == [(figure.label, figure.unit) for figure in reference]
+    for figure, expected in zip(found, reference):
+        assert (figure.ours, figure.kit) == pytest.approx((expected.ours, expected.kit), rel=1e-6, abs=0), figure.label
+    delay = next(figure for figure in found if figure.label == "Delay rise, A to Y")
+    assert (delay.ours, delay.kit) == pytest.approx((0.31013, 0.367505), rel=1e-5, abs=0)

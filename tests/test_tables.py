@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import in_picoseconds
 from corvane import tables
 from corvane.tables import Table, TablesError
 
@@ -55,6 +56,23 @@ def test_stated_point(library, cell_rise):
     with pytest.raises(TablesError, match="3 load indices"):
         tables.stated_point(short)
     print("stated point is 0.3294 ns and the fourth load index")
+
+
+def test_picosecond_library_reads_the_same(library, tmp_path):
+    picoseconds = tables.read(in_picoseconds(CASE, tmp_path / "case_ps.lib"))
+    assert tables.units(picoseconds)["time"] == 1e-12
+    for kind in tables.TIMING + tables.POWER:
+        found = {}
+        for name, source in (("ns", library), ("ps", picoseconds)):
+            unit = tables.units(source)["time"]
+            table = tables.table(source, "corvane_inv_2", "Y", "A", kind)
+            slew, load = tables.stated_point(table, unit)
+            assert slew * unit / 1e-9 == pytest.approx(tables.STATED_SLEW, rel=1e-9, abs=0), f"{kind} in {name}"
+            assert load == pytest.approx(0.0648, rel=1e-9, abs=0)
+            value = tables.at(table, slew, load)
+            found[name] = value * unit / 1e-9 if kind in tables.TIMING else value
+        print(f"{kind} at the stated point: {found['ns']:.6g} from ns, {found['ps']:.6g} from ps")
+        assert found["ps"] == pytest.approx(found["ns"], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("values", [

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from corvane import verilog
+from conftest import in_picoseconds
+from corvane import tables, verilog
 from corvane.tables import TablesError
 from corvane.verilog import VerilogError
 
@@ -151,3 +152,21 @@ def test_missing_model_exits_non_zero(tmp_path):
     result = run("--typical", CASE, tmp_path / "corvane_inv_2.v")
     assert result.returncode == 1
     assert "no such Verilog model" in result.stderr
+
+
+def test_picosecond_library_gives_the_same_delays(tmp_path):
+    nanoseconds = tables.read(CASE)
+    picoseconds = tables.read(in_picoseconds(CASE, tmp_path / "case_ps.lib"))
+    expected = verilog.delays("corvane_inv_2", nanoseconds, [nanoseconds])
+    pairs = ((picoseconds, [picoseconds]), (picoseconds, [nanoseconds]), (nanoseconds, [picoseconds]))
+    for typical, corners in pairs:
+        found = verilog.delays("corvane_inv_2", typical, corners)
+        print(f"delays from {Path(typical.path).name}: {found}")
+        assert [arc[:2] for arc in found] == [arc[:2] for arc in expected] == [("Y", "A")]
+        for arc, reference in zip(found, expected):
+            assert arc[2:] == pytest.approx(reference[2:], rel=1e-6, abs=0)
+
+    # write the model from the ps library
+    path = copy(CASES / "verilog_inv_2.v", tmp_path)
+    verilog.main(["--typical", str(tmp_path / "case_ps.lib"), str(path)])
+    assert LINE in path.read_text()
