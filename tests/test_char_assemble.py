@@ -91,7 +91,7 @@ def test_tables_keep_every_point_in_place():
         assert arc[kind] / scale == pytest.approx(results[run][name] / scale, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("first", [0, 1], ids=["shallow state first", "steep state first"])
+@pytest.mark.parametrize("first", [0, 1], ids=["steep state first", "shallow state first"])
 def test_slowest_side_state_sets_every_table(first):
     print("two side states of B whose delays cross between the lightest and heaviest load")
     work = char.plan(NOR, CORNER)
