@@ -2,13 +2,15 @@ Design review findings
 ======================
 
 This table follows each finding of the plan's design review (R1 to R13), the findings of its
-review after the first landing (R14 to R20) and two later cases (S1 and S2) through to the fix and
+review after the first landing (R14 to R20) and four later cases (S1 to S4) through to the fix and
 to the test or run that covers it. Where the cover is not built
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work)
 that will build it.
 
 S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the
-project's own ``README.md`` and ``doc/linedrv.md``.
+project's own ``README.md`` and ``doc/linedrv.md``. S3 and S4 came from probes of the
+characterisation and latch-up landings (4cdde1c), which planted faults in the characteriser and
+in layouts outside the project and ran them through the tests and ``make latchup``.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +249,48 @@ project's own ``README.md`` and ``doc/linedrv.md``.
      - Not built yet. The drivers, their fixture and their benches come with the driver study
        (step 10). The case is held by the row ``release:issue6:termination-return`` in
        ``signoff/pending``.
+   * - S3
+     - Thirteen single faults in the characteriser, the Liberty reader and the datasheet and
+       ``specify`` writers passed every test. Six of them also passed signoff's ``liberty`` and
+       ``arcs``: the load axis scaled by the drive twice, ``max_capacitance`` taken for drive 1,
+       input capacitance from the wrong input edge, at the heaviest load or as the greater edge
+       rather than the mean, and the kit's slew read without converting its time unit. Signoff
+       alone caught the other seven: transition tables swapped, thresholds written as 40 %, the
+       input ramp's 20 to 80 % derate dropped, the sign of leakage flipped, capacitance taken over
+       half the swing, table values transposed during assembly and the capacitance unit written as
+       ``ff``. Several asserts could never fail, because ``pytest.approx`` kept its 1e-12 absolute
+       tolerance on values in farads, joules and seconds.
+     - serious
+     - Each fault has a test of its own. The tests use a drive-3 cell wherever a load is scaled,
+       unequal values in both orders wherever one of two is picked, and grids whose every point
+       differs wherever a table could be transposed. Values in SI units are compared in fF, fJ or
+       ps. The unit fault also escaped in a second form, in the datasheet writer, which got its
+       own test.
+     - The fourteen ``char_*`` faults of ``signoff/corvane.toml``, each planted by a patch in
+       ``tests/faults/`` and caught in signoff's ``faults`` check by the test that it names:
+       ``test_char_assemble.py`` (load axis, ``max_capacitance``, both input edges, lightest load,
+       mean of the edges, full swing, points in place), ``test_char_liberty.py`` (every table's
+       own values, thresholds, units read back in SI), ``test_char_runs.py`` (the applied ramp's
+       slew, leakage of two resistors against V\ :sup:`2`/R), ``test_tables.py`` and
+       ``test_datasheet.py`` (a Liberty in ps read the same as one in ns).
+   * - S4
+     - ``rules/latchup.drc`` passed seven of 24 layout faults on ``inv_2`` and ``tap``. A Cont only
+       partly on the tie Activ or partly under the rail was ignored, so a ring joined to the wrong
+       rail through it passed. Metal1 that met the rail only at a corner point was merged into it,
+       so a ring tied through such an island counted as tied. A drain drawn with the tie implant
+       was classed as tie, never as a junction, so LU1, LU2 and LU4 passed it.
+     - serious
+     - Any Cont that overlaps the tie Activ and Metal1 reaching the other rail fails LU1 or LU2
+       (on ``VDD`` or on ``VSS``). Rails for the tie test are found on Metal1 shrunk by 1 nm, so a
+       corner point ties nothing. Tie Activ in a ring's hole that is not joined to the ring is an
+       island and fails LU1 or LU2. A butted source stays joined to its ring and passes.
+     - 20 cases of ``tests/test_latchup.py``. Of the 13 that must fail, 12 passed the deck of
+       4cdde1c and one (``lu2_finger_in_nsd``) failed only LU5: ``lu1_cont_partly_under_vdd``,
+       ``lu1_cont_partly_on_ring``, ``lu2_cont_partly_under_vss``, ``lu2_cont_partly_on_ring``,
+       ``tap_cont_partly_on_tie``, ``lu1_tie_on_corner_island``, ``lu2_tie_on_corner_island``,
+       ``lu1_drain_under_psd``, ``lu2_drain_out_of_psd``, ``lu2_finger_in_nsd``,
+       ``lu1_stub_off_column``, ``lu1_butted_drain_under_psd`` and ``lu1_butted_corner_island``.
+       The seven sound layouts beside them pass: ``lu1_cont_beside_vdd``, ``lu1_cont_above_ring``,
+       ``lu1_tie_on_edge_island``, ``lu1_stub_on_column``, ``lu1_butted_source``,
+       ``lu2_butted_source`` and ``lu1_butted_edge_stub``. The 24 probe faults themselves are not
+       in the project, and were not run on the new deck.

@@ -69,6 +69,27 @@ axis of its tables) and the kit cell that its datasheet compares it with.
 
 `.ci/run` is the CI entry point. It installs what it uses and then runs `make test`.
 
+## Characterisation
+
+`corvane/char` characterises the netlist from `signoff extract` with the kit's models, in ngspice
+with one thread per run. Each arc's whole table runs in one ngspice process, through an `alter`
+loop over slew and load. The inputs are straight ramps. Delay is measured from 50 % to 50 % and
+transition from 20 % to 80 %, the kit's thresholds, and the ramp's 20 to 80 % time is the table's
+slew. The load axis of a cell of drive N is N times the drive-1 axis, and so is its
+`max_capacitance`. Each table point takes the slowest side-input state that the arc allows.
+Pin capacitance is the input charge over the full swing, at the fastest slew into the lightest
+load, taken from the greater side state and then averaged over the rising and falling input.
+Internal energy is the energy that the supplies deliver, less the load's C V^2 on a rising
+output. Leakage is given for every input state.
+
+The tests in `tests/test_char_*.py` compare the measures with hand calculations: an RC step
+(0.69 RC delay, 1.39 RC slew, C V^2 of supply energy), an ideal switch inverter, two resistors
+whose leakage is V^2/R in each input state, and a known input capacitor. Fourteen `[[fault]]`
+entries named `char_*` in `signoff/corvane.toml` each plant one fault in the characteriser, the
+Liberty reader or the datasheet writer, and signoff's `faults` check requires the test named in
+the entry to fail on it. Figures in farads, joules and seconds are compared in fF, fJ and ps,
+because `pytest.approx` keeps an absolute tolerance of 1e-12 that would pass any such value.
+
 ## Sign-off
 
 `signoff` is a required tool, and it is the project's only sign-off. `signoff run
