@@ -5,6 +5,30 @@ with an empty `HOME` on the landing's own last commit. CPU time is user plus sys
 stage and all its children, as bash's `time` reports it. CI must end within 60 minutes on a 2-core
 machine, so the whole run is held to about 100 CPU minutes.
 
+## Repairs from the review of the characterisation and latch-up landings
+
+Two runs of `bash .ci/run` on commit 46dd3bd ("Review table S3 and S4; README characterisation
+section"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from a clean clone
+beside the working tree under `/work` with an empty `HOME`. The commit after it changes only this
+file. `make test` now builds the library in the stages below, the same targets that `make` runs.
+
+| stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
+|---|---|---|---|---|---|
+| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 21.8 | 21.2 | 19.8 | 19.3 |
+| layout of both cells and LEF (`make cells lef`) | 5 (with venv) | 1.1 | 1.1 | 0.9 | 0.9 |
+| latch-up rules (`make latchup`, 2 cells) | 3 (with LEF) | 5.0 | 5.0 | 4.7 | 4.7 |
+| extraction (`signoff extract`) | 35 (with characterisation) | 1.1 | 2.2 | 0.9 | 1.3 |
+| characterisation (`make lib`, 6 ngspice processes) | 35 (with extraction) | 4.3 | 15.4 | 5.9 | 11.2 |
+| pytest (416 tests) | 5 | 62.9 | 220.4 | 136.5 | 230.7 |
+| `signoff run signoff/corvane.toml` | 40 | 30.0 | 136.9 | 71.3 | 130.0 |
+| whole `.ci/run` | 100 | 126.3 | 402.3 | 240.2 | 398.3 |
+
+The 2-core run is the estimate for a 2-core machine: 240 s of wall time. pytest now takes about
+3.8 CPU minutes of its budget of 5. Most of it is KLayout, which `tests/test_latchup.py` starts 82
+times (67 layout cases and 15 input and option cases) at about 2 s of CPU time each. The
+nineteen faults (five latch-up rules and fourteen characteriser faults) took 22 s (8 cores) and
+53 s (2 cores) of wall time in signoff's `faults` check.
+
 ## Latch-up rules LU1 to LU5
 
 Two runs of `bash .ci/run` on commit 754f5f3 ("Latch-up tests: one helper for the orphan top
