@@ -70,10 +70,6 @@ def need(gds):
         pytest.fail(f"{gds} is missing: run make cells first")
 
 
-def need_inv_2():
-    need(INV_2)
-
-
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     """Every case made and run once, in parallel, each in its own folder."""
@@ -145,7 +141,7 @@ def test_garbled_gds(tmp_path):
 
 
 def test_truncated_gds(tmp_path):
-    need_inv_2()
+    need(INV_2)
     data = INV_2.read_bytes()
     gds = tmp_path / "cut.gds"
     gds.write_bytes(data[: len(data) // 2])
@@ -156,7 +152,7 @@ def test_truncated_gds(tmp_path):
 
 def orphan_gds(tmp_path):
     """corvane_inv_2 with a second, empty top cell beside it."""
-    need_inv_2()
+    need(INV_2)
     layout, _ = cases.read(INV_2)
     layout.create_cell("stray")
     gds = tmp_path / "two.gds"
@@ -178,14 +174,14 @@ def test_named_top_cell_beside_an_orphan(tmp_path):
 
 
 def test_unknown_top_cell(tmp_path):
-    need_inv_2()
+    need(INV_2)
     code, output = run_deck(INV_2, tmp_path, rd_options() + ["-rd", "topcell=no_such_cell"])
     assert code != 0
     assert "latchup PASS" not in output
 
 
 def test_not_a_row_cell(tmp_path):
-    need_inv_2()
+    need(INV_2)
     layout, cell = cases.read(INV_2)
     shapes = cell.shapes(layout.layer(*cases.BOUNDARY))
     shapes.clear()
@@ -198,7 +194,7 @@ def test_not_a_row_cell(tmp_path):
 
 
 def test_missing_variable(tmp_path):
-    need_inv_2()
+    need(INV_2)
     values = template.latchup_values(template.load())
     del values["ring_width"]
     code, output = run_deck(INV_2, tmp_path, rd_options(values))
@@ -207,7 +203,7 @@ def test_missing_variable(tmp_path):
 
 
 def test_garbled_variable(tmp_path):
-    need_inv_2()
+    need(INV_2)
     options = rd_options() + ["-rd", "n_to_p_min=2.6x"]
     code, output = run_deck(INV_2, tmp_path, options)
     assert code != 0
