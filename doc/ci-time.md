@@ -9,8 +9,10 @@ machine, so the whole run is held to about 100 CPU minutes.
 
 Two runs of `bash .ci/run` on commit 46dd3bd ("Review table S3 and S4; README characterisation
 section"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from a clean clone
-beside the working tree under `/work` with an empty `HOME`. The commit after it changes only this
-file. `make test` now builds the library in the stages below, the same targets that `make` runs.
+beside the working tree under `/work` with an empty `HOME`. The commits after it change this file,
+fold a test helper of `tests/test_latchup.py` and add a row to `signoff/pending`. A further 8-core
+run on 22bdfc7 ("Latch-up tests: one helper for a missing cell GDS") took 122.1 s of wall time and
+383.2 s of CPU time, with 416 tests passing. `make test` now builds the library in the stages below, the same targets that `make` runs.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
 |---|---|---|---|---|---|
