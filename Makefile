@@ -15,7 +15,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
-.PHONY: all venv cells lef latchup extract lib views datasheets pictures test pytest signoff pending clean
+.PHONY: all venv cells lef latchup extract lib interpolation interpolation-check views datasheets pictures test pytest signoff pending clean
 
 # Every view of every drawn cell under build/: GDS, LEF, extracted netlists and Liberty at the CI corners
 all: cells lef extract lib
@@ -67,6 +67,14 @@ lib: $(LIB)
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHAR) signoff/corvane_corners.limits.toml | venv
 	$(PYTHON) -m corvane.char $(foreach corner,$(CORNERS),--corner $(corner)) $(CELLS)
 
+# Simulate the centre of every table cell at the CI corners and write the committed report
+interpolation: $(LIB) | venv
+	$(PYTHON) -m corvane.char.interpolation $(foreach corner,$(CORNERS),--corner $(corner)) --report doc/interpolation.md $(CELLS)
+
+# Fail when the committed report no longer matches the netlists, index or characteriser
+interpolation-check: $(EXTRACTED) $(LEF) | venv
+	$(PYTHON) -m corvane.char.interpolation $(foreach corner,$(CORNERS),--corner $(corner)) --check doc/interpolation.md $(CELLS)
+
 # Copy the built LEF and Liberty for a commit, then regenerate specify delays and datasheets from them
 views: lef lib
 	cp build/lef/*.lef lef/
@@ -86,6 +94,7 @@ test: | venv
 	time $(MAKE) --no-print-directory latchup
 	time $(MAKE) --no-print-directory extract
 	time $(MAKE) --no-print-directory lib
+	time $(MAKE) --no-print-directory interpolation-check
 	time $(MAKE) --no-print-directory pytest
 	time $(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

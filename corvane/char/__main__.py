@@ -11,13 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from corvane.cells import CellError, description, macro_size
-from corvane.char import jobs, liberty, logic, measure, spice
+from corvane.char import index, jobs, liberty, logic, measure, spice
 from corvane.lef import LefError, pin_directions
 
 ROOT = Path(__file__).resolve().parents[2]
-SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)
-LIGHTEST = 0.001e-12
-LOADS_PER_DRIVE = (0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
+SLEWS = index.slews()
 SUPPLIES = {"VDD": 1.0, "VSS": 0.0}
 SOURCE = "corvane/char (python -m corvane.char) from the netlists of signoff extract"
 
@@ -41,7 +39,7 @@ def corners(path, names):
 
 
 def loads(drive):
-    return (LIGHTEST, *(drive * load for load in LOADS_PER_DRIVE))
+    return index.loads(drive)
 
 
 def describe(folder_name, extracted, lef_folder):
