@@ -57,13 +57,18 @@ def second_state(work, input_rises):
 
 def test_load_axis_scales_with_drive():
     print(f"load axis of a drive-{DRIVE:g} cell")
-    expected = np.array([char.LIGHTEST, *(DRIVE * load for load in char.LOADS_PER_DRIVE)])
-    assert np.array(char.loads(1)) / PICO == pytest.approx(np.array([char.LIGHTEST, *char.LOADS_PER_DRIVE]) / PICO)
-    assert np.array(char.loads(DRIVE)) / PICO == pytest.approx(expected / PICO)
+
+    # lightest load as the kit's, middle and heaviest scaled by the drive
+    for drive, middle, heaviest in ((1, 0.0648, 0.3), (DRIVE, 0.1944, 0.9)):
+        found = np.array(char.loads(drive)) / PICO
+        assert found[0] == pytest.approx(0.001, rel=1e-9, abs=0)
+        assert found[-1] == pytest.approx(heaviest, rel=1e-9, abs=0)
+        assert np.isclose(found, middle, rtol=1e-9, atol=0).sum() == 1
+    expected = np.array(char.loads(DRIVE))
     tables = [job for job in char.plan(NOR, CORNER) if isinstance(job, jobs.TableJob)]
     assert len(tables) == 4
     for job in tables:
-        assert np.array(job.loads) / PICO == pytest.approx(expected / PICO)
+        assert np.array(job.loads) / PICO == pytest.approx(expected / PICO, rel=1e-9, abs=0)
 
 
 def test_max_capacitance_is_the_heaviest_load():
@@ -71,7 +76,7 @@ def test_max_capacitance_is_the_heaviest_load():
     work = char.plan(INVERTER, CORNER)
     entry = char.assemble(INVERTER, 1.0, CORNER, work, results_of(work))
     output = entry["outputs"][0]
-    assert output["max_capacitance"] / PICO == pytest.approx(DRIVE * char.LOADS_PER_DRIVE[-1] / PICO)
+    assert output["max_capacitance"] / PICO == pytest.approx(DRIVE * 0.3, rel=1e-9, abs=0)
     for arc in output["arcs"]:
         assert output["max_capacitance"] / PICO == pytest.approx(arc["loads"][-1] / PICO)
 

@@ -165,4 +165,4 @@ def test_input_capacitance_of_a_known_capacitor(tmp_path):
     for name in ("rise_capacitance", "fall_capacitance", "capacitance"):
         print(f"  {name} {pin[name] / FEMTO:.4f} fF")
         assert pin[name] / FEMTO == pytest.approx(5.0, rel=0.01, abs=0)
-    assert entry["outputs"][0]["max_capacitance"] / PICO == pytest.approx(3.0 * char.LOADS_PER_DRIVE[-1] / PICO)
+    assert entry["outputs"][0]["max_capacitance"] / PICO == pytest.approx(0.9, rel=1e-9, abs=0)
