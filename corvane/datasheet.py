@@ -93,23 +93,20 @@ def ratio(ours, kit, label):
     return f"{ours / kit:.3f}"
 
 
-def stated_load(library, name, arcs):
-    """Fourth load index shared by every table of a cell."""
-    loads = {tables.stated_point(tables.table(library, name, output, related, kind))[1]
-             for output, related in arcs for kind in tables.TIMING + tables.POWER}
-    if len(loads) != 1:
-        raise DatasheetError(f"{library.path}: the tables of {name} differ in their fourth load index {sorted(loads)}")
-    return loads.pop()
+def stated_point(library, name, arcs, drive):
+    """Stated slew and load of a cell, once every one of its tables is found to hold them."""
+    points = [tables.stated(library, name, output, related, kind, drive)[1]
+              for output, related in arcs for kind in tables.TIMING + tables.POWER]
+    return points[0]
 
 
-def figures(name, kit_cell, inputs, ours, kit):
+def figures(name, kit_cell, inputs, drive, ours, kit):
     """Figures of a logic cell at the stated point, ours beside the kit's."""
     our_units, kit_units = tables.units(ours), tables.units(kit)
     arcs = tables.arcs(ours, name)
     if not arcs:
         raise DatasheetError(f"{ours.path}: cell {name} has a function but no timing arc")
-    slew = tables.STATED_SLEW * NANOSECOND / our_units["time"]
-    load = stated_load(ours, name, arcs)
+    slew, load = stated_point(ours, name, arcs, drive)
 
     # carry the point into the kit's units
     kit_slew = slew * our_units["time"] / kit_units["time"]
@@ -214,7 +211,8 @@ def build(name, out, ours=None, kit=None, cells=ROOT / "cells", lef=ROOT / "lef"
         for corner in CORNERS:
             our_library, kit_library = parsed(ours[corner.name]), parsed(kit[corner.name])
             corners.append((corner, our_library, kit_library,
-                            *figures(full, cell["kit"], inputs, our_library, kit_library)))
+                            *figures(full, cell["kit"], inputs, float(cell.get("drive", 1)),
+                                     our_library, kit_library)))
             sources += [ours[corner.name]]
     sources += [kit_lef] + [kit[corner.name] for corner, *_ in corners]
 
@@ -255,8 +253,9 @@ def build(name, out, ours=None, kit=None, cells=ROOT / "cells", lef=ROOT / "lef"
                   "the run of `make lib` (corvane/char on the netlist from `signoff extract`, with a straight-ramp "
                   "input). Every CI run characterises the cells again and signoff's `rebuilt` check holds the "
                   "committed files to within 1 % of the new ones. Each figure is taken at an input slew "
-                  f"of {tables.STATED_SLEW} ns and at the fourth load index of the Corvane table. The kit's "
-                  "value is interpolated in the kit's own table at the same point."]
+                  f"of {tables.STATED_SLEW} ns and a load of {tables.STATED_LOAD} pF per unit of drive, a point "
+                  "that every Corvane table of the cell must hold. The kit's value is interpolated in the kit's "
+                  "own table at the same point."]
         for corner, our_library, kit_library, load, rows in corners:
             lines += ["", f"### {corner.title}", "",
                       f"The figures are read from {shown(our_library.path)} and, for `{cell['kit']}`, from "

@@ -7,9 +7,12 @@ from typing import NamedTuple
 
 from liberty.parser import parse_liberty
 
-# The kit's middle slew index (ns), where the datasheets and the Verilog delays are stated
+# The kit's middle slew (ns) and load per unit of drive (pF), where the datasheets and the Verilog delays
+# are stated. Every table must hold this point, found by value to within MATCH because Liberty prints
+# 6 significant digits.
 STATED_SLEW = 0.3294
-STATED_LOAD_INDEX = 3
+STATED_LOAD = 0.0648
+MATCH = 1e-5
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
@@ -174,12 +177,33 @@ def at(table, slew, load):
             + down * across * values[row + 1][column + 1])
 
 
-def stated_point(our_table, time_unit=1e-9):
-    """Stated slew and the table's own fourth load index, in the Liberty's units."""
-    if len(our_table.index_2) <= STATED_LOAD_INDEX:
-        raise TablesError(f"table has {len(our_table.index_2)} load indices, the stated point needs "
-                          f"{STATED_LOAD_INDEX + 1}")
-    return STATED_SLEW * (1e-9 / time_unit), our_table.index_2[STATED_LOAD_INDEX]
+def grid_point(index, value, what, axis):
+    """The index value that matches a point, within the printing tolerance."""
+    nearest = min(index, key=lambda point: abs(point - value))
+    if abs(nearest - value) > MATCH * abs(value):
+        raise TablesError(f"{what}, {value:.6g} in the library's unit, is not in {axis} "
+                          f"({', '.join(f'{point:g}' for point in index)})")
+    return nearest
+
+
+def stated_point(our_table, drive, time_unit, capacitance_unit):
+    """Stated slew and load of a cell of this drive, as the table's own index values."""
+    slew = grid_point(our_table.index_1, STATED_SLEW * 1e-9 / time_unit,
+                      f"stated slew {STATED_SLEW} ns", "index_1")
+    load = grid_point(our_table.index_2, STATED_LOAD * drive * 1e-12 / capacitance_unit,
+                      f"stated load of {drive:g} x {STATED_LOAD} pF", "index_2")
+    return slew, load
+
+
+def stated(library, cell_name, output, related_pin, kind, drive):
+    """One table of an arc and its stated point, in the library's units."""
+    found = table(library, cell_name, output, related_pin, kind)
+    unit = units(library)
+    try:
+        return found, stated_point(found, drive, unit["time"], unit["capacitance"])
+    except TablesError as err:
+        raise TablesError(f"{library.path}: {kind} table for {related_pin} to {output} in cell {cell_name}: "
+                          f"{err}") from None
 
 
 def table_range(table):

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import tables  # noqa: E402
+from corvane.cells import CellError, description  # noqa: E402
 from corvane.tables import TablesError  # noqa: E402
 
 MODULE = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
@@ -27,15 +28,22 @@ def shown(path):
     return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
 
 
-def delays(name, typical, corners):
+def cell_drive(model):
+    """Drive of a cell, from the description beside its model."""
+    toml = Path(model).with_suffix(".toml")
+    if not toml.is_file():
+        raise VerilogError(f"{model}: no cell description {toml} beside the model, which gives the cell's drive")
+    return float(description(toml).get("drive", 1))
+
+
+def delays(name, drive, typical, corners):
     """(output, related pin, rise ns, fall ns, load pF) of each arc, at the stated point of the typical tables."""
     unit = tables.units(typical)
     found = []
     for output, related in tables.arcs(typical, name):
         pair = []
         for kind in ("cell_rise", "cell_fall"):
-            table = tables.table(typical, name, output, related, kind)
-            slew, load = tables.stated_point(table, unit["time"])
+            table, (slew, load) = tables.stated(typical, name, output, related, kind, drive)
             value = tables.at(table, slew, load) * unit["time"] / 1e-9
 
             # check the value against every library's range
@@ -51,8 +59,8 @@ def delays(name, typical, corners):
     return found
 
 
-def block(name, typical, corners):
-    arcs = delays(name, typical, corners)
+def block(name, drive, typical, corners):
+    arcs = delays(name, drive, typical, corners)
     if not arcs:
         return ""
     loads = ", ".join(f"{load:g}" for load in sorted({arc[4] for arc in arcs}))
@@ -73,7 +81,7 @@ def rewrite(path, typical, corners):
     name = modules[0]
     for library in corners:
         tables.cell(library, name)
-    new = block(name, typical, corners)
+    new = block(name, cell_drive(path), typical, corners)
 
     # replace the old block where it stands, else add one before endmodule
     old = list(BLOCK.finditer(text))
@@ -119,5 +127,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (VerilogError, TablesError) as err:
+    except (VerilogError, TablesError, CellError) as err:
         sys.exit(f"verilog: {err}")

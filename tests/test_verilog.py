@@ -16,15 +16,29 @@ from corvane.verilog import VerilogError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 CASE = CASES / "tables_case.lib"
+DENSE = CASES / "tables_dense_case.lib"
 TAP = ROOT / "cells" / "tap" / "corvane_tap.v"
+DESCRIPTION = ROOT / "cells" / "inv_2" / "corvane_inv_2.toml"
 
-# The case's cell_rise and cell_fall at 0.3294 ns and 0.0648 pF are 0.31013 and 0.250731 ns
+# The case's cell_rise and cell_fall at 0.3294 ns and 0.1296 pF are 0.31013 and 0.250731 ns
 LINE = "    (A => Y) = (0.310, 0.251);\n"
 
 
-def copy(source, folder):
+def copy(source, folder, description=DESCRIPTION):
+    """Copy of a model with a cell description beside it."""
     path = folder / "corvane_inv_2.v"
     shutil.copy(source, path)
+    shutil.copy(description, path.with_suffix(".toml"))
+    return path
+
+
+def with_index(source, folder, axis, old, new):
+    """Copy of a library with one value of an index changed in every table."""
+    original = Path(source).read_text()
+    text, count = re.subn(rf'(?<={axis} \(")[^"]*', lambda match: match.group().replace(old, new), original)
+    assert count > 1 and text != original
+    path = folder / f"without_{old}.lib"
+    path.write_text(text)
     return path
 
 
@@ -61,7 +75,7 @@ def test_block_added_before_endmodule(tmp_path):
     assert LINE in text
     assert text.startswith(hand_written)
     assert text.endswith("  endspecify\nendmodule\n")
-    assert "from tests/cases/tables_case.lib at slew 0.3294 ns and load 0.0648 pF" in text
+    assert "from tests/cases/tables_case.lib at slew 0.3294 ns and load 0.1296 pF" in text
 
     # run again and expect no change
     verilog.main(["--typical", str(CASE), str(path)])
@@ -84,6 +98,7 @@ def test_old_block_rewritten_in_place(tmp_path):
 
 def test_tap_gets_no_block(tmp_path):
     path = tmp_path / "corvane_tap.v"
+    shutil.copy(TAP.with_suffix(".toml"), tmp_path)
     original = TAP.read_text()
     path.write_text(original.replace("endmodule", "\n  specify\n    (A => Y) = (1.000, 1.000);\n  endspecify\nendmodule"))
     verilog.main(["--typical", str(CASE), str(path)])
@@ -157,10 +172,10 @@ def test_missing_model_exits_non_zero(tmp_path):
 def test_picosecond_library_gives_the_same_delays(tmp_path):
     nanoseconds = tables.read(CASE)
     picoseconds = tables.read(in_picoseconds(CASE, tmp_path / "case_ps.lib"))
-    expected = verilog.delays("corvane_inv_2", nanoseconds, [nanoseconds])
+    expected = verilog.delays("corvane_inv_2", 2, nanoseconds, [nanoseconds])
     pairs = ((picoseconds, [picoseconds]), (picoseconds, [nanoseconds]), (nanoseconds, [picoseconds]))
     for typical, corners in pairs:
-        found = verilog.delays("corvane_inv_2", typical, corners)
+        found = verilog.delays("corvane_inv_2", 2, typical, corners)
         print(f"delays from {Path(typical.path).name}: {found}")
         assert [arc[:2] for arc in found] == [arc[:2] for arc in expected] == [("Y", "A")]
         for arc, reference in zip(found, expected):
@@ -170,3 +185,64 @@ def test_picosecond_library_gives_the_same_delays(tmp_path):
     path = copy(CASES / "verilog_inv_2.v", tmp_path)
     verilog.main(["--typical", str(tmp_path / "case_ps.lib"), str(path)])
     assert LINE in path.read_text()
+
+
+def test_dense_index_gives_the_stated_point(tmp_path):
+    path = copy(CASES / "verilog_inv_2.v", tmp_path)
+    verilog.main(["--typical", str(DENSE), str(path)])
+    text = path.read_text()
+    print(text)
+
+    # 0.025 + 0.30 s + 2.4 c + 0.6 s c and 0.018 + 0.22 s + 1.8 c + 0.4 s c at 0.3294 ns and 0.1296 pF,
+    # where the fourth load of 0.0256 pF would give 0.190 and 0.140 ns
+    assert "    (A => Y) = (0.460, 0.341);\n" in text
+    assert "from tests/cases/tables_dense_case.lib at slew 0.3294 ns and load 0.1296 pF" in text
+    [arc] = verilog.delays("corvane_inv_2", 2, tables.read(DENSE), [])
+    assert arc[2:] == pytest.approx((0.460474, 0.340824, 0.1296), rel=0, abs=1e-6)
+
+
+def test_drive_comes_from_the_description(tmp_path):
+    without_drive = tmp_path / "without_drive.toml"
+    without_drive.write_text(DESCRIPTION.read_text().replace("drive = 2\n", ""))
+    path = copy(CASES / "verilog_inv_2.v", tmp_path, without_drive)
+
+    # a cell without a drive is stated at 0.0648 pF, which the drive-2 case lacks
+    with pytest.raises(TablesError, match=r"cell_rise table for A to Y in cell corvane_inv_2: "
+                                          r"stated load of 1 x 0\.0648 pF, 0\.0648 in the library's unit, "
+                                          r"is not in index_2 \(0\.001, 0\.0468, 0\.078, 0\.1296, "):
+        verilog.main(["--typical", str(CASE), str(path)])
+
+    # halve the case's loads back to drive 1
+    drive_1 = tmp_path / "drive_1.lib"
+    drive_1.write_text(CASE.read_text().replace("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6",
+                                                "0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"))
+    verilog.main(["--typical", str(drive_1), str(path)])
+    assert LINE in path.read_text() and "load 0.0648 pF" in path.read_text()
+    print("drive 1 by default, stated at 0.0648 pF")
+
+
+@pytest.mark.parametrize("axis, old, new, text", [
+    ("index_1", "0.3294", "0.33", r"stated slew 0\.3294 ns, 0\.3294 in the library's unit, is not in index_1"),
+    ("index_2", "0.1296", "0.13", r"stated load of 2 x 0\.0648 pF, 0\.1296 in the library's unit, is not in index_2"),
+], ids=["slew absent", "load absent"])
+def test_stated_point_absent_fails(tmp_path, axis, old, new, text):
+    path = copy(CASES / "verilog_inv_2.v", tmp_path)
+    library = with_index(DENSE, tmp_path, axis, old, new)
+    where = rf"without_{old}\.lib: cell_rise table for A to Y in cell corvane_inv_2: "
+    with pytest.raises(TablesError, match=where + text):
+        verilog.main(["--typical", str(library), str(path)])
+    assert path.read_text() == (CASES / "verilog_inv_2.v").read_text()
+    result = run("--typical", library, path)
+    assert result.returncode == 1 and f"is not in {axis}" in result.stderr
+    print(f"refused a library whose {axis} has {new} in place of {old}")
+
+
+def test_missing_description_fails(tmp_path):
+    path = tmp_path / "corvane_inv_2.v"
+    shutil.copy(CASES / "verilog_inv_2.v", path)
+    with pytest.raises(VerilogError, match=r"corvane_inv_2\.v: no cell description .*corvane_inv_2\.toml beside"):
+        verilog.main(["--typical", str(CASE), str(path)])
+    result = run("--typical", CASE, path)
+    assert result.returncode == 1 and "no cell description" in result.stderr
+    assert path.read_text() == (CASES / "verilog_inv_2.v").read_text()
+    print("refused a model without its cell description")

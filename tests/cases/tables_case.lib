@@ -29,13 +29,13 @@ library (corvane_case_tt_1p20V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   power_lut_template (energy_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (corvane_inv_2) {
     area : 13.104;
@@ -51,14 +51,14 @@ library (corvane_case_tt_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "!A";
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.0233829, 0.0864779, 0.130419, 0.203091, 0.324774, 0.527579, 0.865588", \
             "0.0464937, 0.111161, 0.156197, 0.23068, 0.355396, 0.563256, 0.909689", \
@@ -71,7 +71,7 @@ library (corvane_case_tt_1p20V_25C) {
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.0168728, 0.129081, 0.207226, 0.336466, 0.552868, 0.913537, 1.51465", \
             "0.0248016, 0.137884, 0.216637, 0.346883, 0.56497, 0.928447, 1.53424", \
@@ -84,7 +84,7 @@ library (corvane_case_tt_1p20V_25C) {
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.0188545, 0.0684678, 0.10302, 0.160164, 0.255847, 0.415318, 0.681104", \
             "0.0381473, 0.0891584, 0.124684, 0.183438, 0.281816, 0.44578, 0.719054", \
@@ -97,7 +97,7 @@ library (corvane_case_tt_1p20V_25C) {
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.0130982, 0.0939049, 0.150181, 0.243253, 0.399094, 0.65883, 1.09172", \
             "0.0194413, 0.100947, 0.15771, 0.251587, 0.408776, 0.670758, 1.10739", \
@@ -113,7 +113,7 @@ library (corvane_case_tt_1p20V_25C) {
         related_pin : "A";
         rise_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.00255987, 0.00264947, 0.00271187, 0.00281507, 0.00298787, 0.00327587, 0.00375587", \
             "0.00279567, 0.00288527, 0.00294767, 0.00305087, 0.00322367, 0.00351167, 0.00399167", \
@@ -126,7 +126,7 @@ library (corvane_case_tt_1p20V_25C) {
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
             "0.00225561, 0.00233401, 0.00238861, 0.00247891, 0.00263011, 0.00288211, 0.00330211", \
             "0.00247491, 0.00255331, 0.00260791, 0.00269821, 0.00284941, 0.00310141, 0.00352141", \
