@@ -2,11 +2,14 @@
 
 import math
 
+from corvane.tables import STATED_LOAD, STATED_SLEW
+
+# the kit's range, and its middle point where every reader states a cell's figures
 FASTEST = 0.0186e-9
-MIDDLE_SLEW = 0.3294e-9
+MIDDLE_SLEW = STATED_SLEW * 1e-9
 SLOWEST = 2.5074e-9
 LIGHTEST = 0.001e-12
-MIDDLE_LOAD = 0.0648e-12  # per unit of drive
+MIDDLE_LOAD = STATED_LOAD * 1e-12  # per unit of drive
 HEAVIEST = 0.3e-12  # per unit of drive
 POINTS = 11
 
