@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table follows each finding of the plan's design review (R1 to R13), the findings of its
-review after the first landing (R14 to R20) and four later cases (S1 to S4) through to the fix and
+review after the first landing (R14 to R22) and four later cases (S1 to S4) through to the fix and
 to the test or run that covers it. Where the cover is not built
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work)
 that will build it.
@@ -227,6 +227,33 @@ in layouts outside the project and ran them through the tests and ``make latchup
      - The central block is combinational (an adder and a comparator) timed against a virtual
        clock. ``dfrbp_1`` adds registers to it later.
      - Not built yet. signoff ``routed`` on the combinational block (step 5).
+   * - R21
+     - On the kit's 7 by 7 index, bilinear interpolation reads ``inv_2`` up to 18 % fast between
+       grid points at light load, and a denser index costs characterisation time. At 11 by 11
+       each table job runs 121 transients against 49, and the centres add 100 more, past the CI
+       budget for characterisation once the first release's 13 cells are drawn.
+     - serious
+     - The index is 11 by 11 and geometric on each side of the kit's middle point, which stays on
+       the grid (``corvane/char/index.py``). ``make interpolation`` simulates the centre of every
+       table cell with the characteriser's own jobs and writes ``doc/interpolation.md`` with the
+       worst error of each table and a sha256 fingerprint of the netlists, index, corners and
+       characteriser sources. The projection to 13 cells puts characterisation and centres
+       together past the budget, so CI runs ``make interpolation-check``, which fails on a stale
+       fingerprint or an unlisted miss.
+     - ``make interpolation`` (worst 2.60 %, at ss, on ``inv_2``), ``make interpolation-check`` in
+       ``make test``, ``tests/test_interpolation.py`` and ``tests/test_char_index.py``, and the
+       projection in ``doc/ci-time.md``.
+   * - R22
+     - Datasheets and ``specify`` delays took the fourth load of each table. On an 11-point index
+       that is 8.04 fF for ``inv_2``, so its rise delay would have been stated as 0.096 ns
+       instead of 0.331 ns, and no check would fail.
+     - serious
+     - ``corvane/tables.py`` finds the stated point by value (0.3294 ns, and 0.0648 pF times the
+       cell's drive from its description) in each table and fails when either is absent.
+       ``corvane/verilog.py`` and ``corvane/datasheet.py`` both read it there.
+     - ``tests/test_tables.py``, ``tests/test_verilog.py`` and ``tests/test_datasheet.py``, on
+       ``tests/cases/tables_dense_case.lib`` (an 11 by 11 index with 0.1296 pF at the eighth load)
+       and on indices without the slew or the load, which must fail.
    * - S1
      - A release could ship with the five corners that CI does not run (the three at -40 C,
        ``ff_1p32V_125C`` and ``tt_1p20V_125C``) stale or never signed off. ``make corners`` runs

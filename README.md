@@ -40,7 +40,7 @@ Two commands cover normal work:
 
 ```
 make          # the library: every view of every drawn cell under build/
-make test     # what CI runs: the library, latch-up rules, pytest, signoff, then signoff/pending
+make test     # what CI runs: the library, latch-up rules, the interpolation report's fingerprint, pytest, signoff, then signoff/pending
 ```
 
 `make` creates `.venv` from `requirements.txt` on its first run. It then draws every cell into
@@ -56,13 +56,16 @@ The other targets build or check one part:
 | `make cells`, `make lef` | GDS and LEF only |
 | `make extract`, `make lib` | extracted netlists, and Liberty at the CI corners from them |
 | `make latchup` | our latch-up rules LU1 to LU5 on every cell GDS |
+| `make interpolation` | simulates the centre of every table cell and writes `doc/interpolation.md` |
+| `make interpolation-check` | fails when `doc/interpolation.md` no longer matches the netlists, index or characteriser |
 | `make pytest`, `make signoff` | the tests, and `signoff run signoff/corvane.toml` |
 | `make views` | copies the built LEF and Liberty into `lef/` and `lib/`, then runs `make datasheets` |
 | `make datasheets` | the `specify` delays in each `cells/NAME/corvane_NAME.v` and the datasheets in `doc/cells/` |
 | `make pictures` | the layout pictures that the datasheets show |
 
-After a layout or characterisation change, run `make views` and commit what it writes. signoff's
-`rebuilt` check compares the committed LEF and Liberty with the ones just built.
+After a layout or characterisation change, run `make views` and `make interpolation`, and commit
+what they write. signoff's `rebuilt` check compares the committed LEF and Liberty with the ones
+just built, and `make interpolation-check` fails CI until the interpolation report is remade.
 
 Each cell's `cells/NAME/corvane_NAME.toml` gives its function, its drive (which scales the load
 axis of its tables) and the kit cell that its datasheet compares it with.
@@ -81,6 +84,38 @@ Pin capacitance is the input charge over the full swing, at the fastest slew int
 load, taken from the greater side state and then averaged over the rising and falling input.
 Internal energy is the energy that the supplies deliver, less the load's C V^2 on a rising
 output. Leakage is given for every input state.
+
+Every delay, transition and energy table is 11 by 11. Both axes span the kit's range (0.0186 to
+2.5074 ns of input slew, and 0.001 pF up to 0.3 pF per unit of drive), and the kit's middle point
+(0.3294 ns, and 0.0648 pF per unit of drive) is a grid point, where the datasheets and the
+`specify` delays state each cell's figures. Each axis is a geometric series on either side of the
+middle point. The middle point sits at the position that keeps the coarser of the two ratios
+least, so the slews take 6 steps of 1.614 below it and 4 of 1.661 above, and a drive-2 cell's
+loads take 7 steps of 2.004 below 0.1296 pF and 3 of 1.667 above. Inner points are rounded to four
+digits, so that the Liberty holds exactly the points that were simulated.
+
+The spacing comes from the error of bilinear interpolation, which static timing uses between grid
+points. The specification holds a table to 5 % or 2 ps of ngspice. On the kit's own 7 by 7 index,
+a second testbench on commit 4cdde1c found `inv_2`'s tables up to 18 % fast between the first
+load and slew steps. At the centre of every table cell, `inv_2` misses by at most 3.84 % at 9 by
+9, 2.60 % at 11 by 11 and 1.65 % at 13 by 13. These come from the measure below, at both CI
+corners on commit b9ad9d6, with `POINTS` of `corvane/char/index.py` set to each size. 11 by 11 leaves about half the bar for larger cells, which
+bend more, while 13 by 13 would take characterisation of the first release past its CI budget
+(`doc/ci-time.md`).
+
+### Interpolation between grid points
+
+`make interpolation` simulates the centre of every table cell of every arc, with the
+characteriser's own jobs, ramp, thresholds and slowest side state, on the extracted netlists. It
+compares each centre with the bilinear value of the Liberty just built and prints, for each delay
+and transition table, the centre that lies furthest past the bar and where it lies. A table over
+the bar fails the target. It writes `doc/interpolation.md` with the same figures and a sha256
+fingerprint of what it measured: the extracted netlists, the index, the cell descriptions, the
+corners and the characteriser's sources. The centres cost nearly as much as characterisation
+itself, so CI does not simulate them. It runs `make interpolation-check` instead, which fails when
+the fingerprint no longer matches, when a row cannot be read, or when a table misses the bar and
+`signoff/pending` has no `release:interpolation:CELL` row for it. Run `make interpolation` and
+commit the report whenever a layout, the index or the characteriser changes.
 
 The tests in `tests/test_char_*.py` compare the measures with hand calculations: an RC step
 (0.69 RC delay, 1.39 RC slew, C V^2 of supply energy), an ideal switch inverter, two resistors
