@@ -3,7 +3,7 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:c290f835a2f91ff0739cc1fcb2d0d300b8402242e548d89629efcd875bb72fd2`
+Fingerprint: `sha256:7dc787ad8969e16421920a27c736ea32404c21bb571099368bd9cf84c92cff96`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
