@@ -246,7 +246,7 @@ def measured(tmp_path):
     # stand the switch inverter in for the extracted inv_2, because only its bytes are fingerprinted
     shutil.copy(CASES / "switch_inverter.spice", extracted / "corvane_inv_2.spice")
     cell, _ = char.describe("inv_2", extracted, ROOT / "lef")
-    digest = interpolation.fingerprint([cell], char.corners(CORNERS_FILE, ["tt_1p20V_25C"]))
+    digest = interpolation.fingerprint([cell], char.corners(CORNERS_FILE, ["tt_1p20V_25C"]), CORNERS_FILE)
 
     report = tmp_path / "interpolation.md"
     report.write_text(interpolation.report(four_tables(), digest, "make interpolation"))
@@ -270,7 +270,9 @@ def rewrite(path, old, new):
 
 def test_current_report_passes(measured):
     assert checked(measured) == ([], [])
-    found = interpolation.check(measured["report"], measured["digest"], measured["pending"])
+    cell, _ = char.describe("inv_2", measured["extracted"], ROOT / "lef")
+    tables = interpolation.expected([cell], char.corners(CORNERS_FILE, ["tt_1p20V_25C"]))
+    found = interpolation.check(measured["report"], measured["digest"], measured["pending"], tables)
     print(f"current report: {found[0]} tables, misses {found[1]}")
     assert found == (4, ["corvane_inv_2"])
 
@@ -408,3 +410,57 @@ def test_switch_inverter_centres_against_ln_rc(tmp_path, small_index):
         assert found.seconds / PICO == pytest.approx((found.table - again) / PICO, rel=0, abs=0.01)
         assert abs(found.seconds) / PICO < 1.0
         assert found.within
+
+
+def test_row_twice_fails(measured):
+    print("a report with its cell_fall row written twice")
+    report = measured["report"]
+    lines = report.read_text().splitlines(keepends=True)
+    row = next(line for line in lines if "| cell_fall |" in line)
+    report.write_text("".join(lines) + row)
+    with pytest.raises(InterpolationError, match="appears twice"):
+        checked(measured)
+
+
+def test_row_of_another_cell_fails(measured):
+    print("a report with an extra row for an arc that inv_2 lacks")
+    report = measured["report"]
+    row = next(line for line in report.read_text().splitlines(keepends=True) if "| cell_fall |" in line)
+    report.write_text(report.read_text() + row.replace("A to Y", "B to Y"))
+    with pytest.raises(InterpolationError, match="beyond"):
+        checked(measured)
+
+
+@pytest.mark.parametrize("share, picoseconds, allowed", [
+    (5.01, 10.0, "OVER"), (4.99, 10.0, "within"), (5.00, 10.0, None),
+    (50.0, 2.01, "OVER"), (50.0, 1.99, "within"), (50.0, -2.01, "OVER"), (50.0, 2.00, None),
+], ids=["share past", "share inside", "share on the bar", "error past", "error inside", "error past below",
+        "error on the bar"])
+def test_printed_figures_decide_the_verdict(share, picoseconds, allowed):
+    assert interpolation.verdict(share, picoseconds) == allowed
+    print(f"{share} % and {picoseconds:+} ps allow {allowed or 'either verdict'}")
+
+
+def test_changed_corners_file_makes_the_report_stale(measured, tmp_path):
+    print("the same corners with one more comment line in their file")
+    corners = tmp_path / "corners.toml"
+    corners.write_text(CORNERS_FILE.read_text() + "# another line\n")
+    cell, _ = char.describe("inv_2", measured["extracted"], ROOT / "lef")
+    chosen = char.corners(CORNERS_FILE, ["tt_1p20V_25C"])
+    assert interpolation.fingerprint([cell], chosen, CORNERS_FILE) == measured["digest"]
+    assert interpolation.fingerprint([cell], chosen, corners) != measured["digest"]
+
+
+@pytest.mark.parametrize("path, same", [
+    (ROOT / "lib" / "corvane_tt_1p20V_25C.lib", True),
+    (CASES / "tables_case.lib", False),
+], ids=["committed 11 by 11", "kit's 7 by 7"])
+def test_liberty_on_another_index_is_refused(path, same):
+    print(f"inv_2 tables of {path.name} against the characteriser's index")
+    cell, _ = char.describe("inv_2", ROOT / "build" / "extracted", ROOT / "lef")
+    library = tables.read(path)
+    if same:
+        interpolation.same_index(library, cell)
+    else:
+        with pytest.raises(InterpolationError, match="not the characteriser's"):
+            interpolation.same_index(library, cell)

@@ -23,10 +23,14 @@ LIMIT_SHARE = 0.05
 LIMIT_SECONDS = 2e-12
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ("corvane/char/*.py", "corvane/tables.py", "corvane/cells.py", "corvane/lef.py",
-           "signoff/corvane_corners.limits.toml")
+SOURCES = ("corvane/char/*.py", "corvane/tables.py", "corvane/cells.py", "corvane/lef.py")
 FINGERPRINT = re.compile(r"^Fingerprint: `sha256:([0-9a-f]{64})`$", re.MULTILINE)
-ROW = re.compile(r"^\| `(corvane_\w+)` \| (\S+) \| (\w+) to (\w+) \| (\w+) \| .* \| (within|OVER) \|$")
+HEADER = ("| cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |",
+          "|---|---|---|---|---:|---:|---:|---:|---|")
+NUMBER = r"([-+]?\d+(?:\.\d+)?)"
+ROW = re.compile(rf"^\| `(corvane_\w+)` \| (\w+) \| (\w+) to (\w+) \| (\w+) \| {NUMBER} \| {NUMBER} \| "
+                 rf"{NUMBER} \| {NUMBER} \| (within|OVER) \|$")
+ROUNDING = 0.005  # the report prints shares and errors to two decimals
 
 
 class InterpolationError(RuntimeError):
@@ -57,7 +61,7 @@ class Worst(NamedTuple):
 
     @property
     def within(self):
-        return self.score <= 1.0
+        return bool(self.score <= 1.0)
 
 
 def in_seconds(library, table):
@@ -136,8 +140,8 @@ def line(where, figure):
             f"ngspice {figure.simulated / 1e-9:.5g} ns: {verdict}")
 
 
-def fingerprint(cells, corners):
-    """Digest of what a measure depends on: netlists, index, corners, cell descriptions and sources."""
+def fingerprint(cells, corners, corners_file):
+    """Digest of what a measure depends on: netlists, index, corners, cell views and sources."""
     digest = hashlib.sha256()
 
     def add(label, data):
@@ -151,8 +155,10 @@ def fingerprint(cells, corners):
         add(cell.name, netlist.read_bytes())
         add(f"{cell.name} index", repr((char.SLEWS, char.loads(cell.drive))).encode())
         folder = ROOT / "cells" / cell.name.removeprefix("corvane_")
-        add(f"{cell.name} description", (folder / f"{cell.name}.toml").read_bytes())
+        for suffix in (".toml", ".cdl"):
+            add(f"{cell.name}{suffix}", (folder / f"{cell.name}{suffix}").read_bytes())
     add("corners", repr(sorted(corner.name for corner in corners)).encode())
+    add("corners file", Path(corners_file).read_bytes())
     for pattern in SOURCES:
         paths = sorted(ROOT.glob(pattern))
         if not paths:
@@ -169,9 +175,7 @@ def report(figures, digest, command):
              "Each row gives the centre of a table cell where the Liberty table's bilinear value lies "
              f"furthest from ngspice, measured against the bar of {100 * LIMIT_SHARE:g} % or "
              f"{LIMIT_SECONDS / 1e-12:g} ps. A table is within when every centre meets either figure.", "",
-             f"Fingerprint: `sha256:{digest}`", "",
-             "| cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) "
-             "| verdict |", "|---|---|---|---|---:|---:|---:|---:|---|"]
+             f"Fingerprint: `sha256:{digest}`", "", *HEADER]
     for where, figure in figures:
         lines.append(f"| `{where.cell}` | {where.corner} | {where.related} to {where.output} | {where.kind} | "
                      f"{100 * figure.share:.2f} | "
@@ -189,8 +193,26 @@ def listed(pending):
                                                    re.MULTILINE)}
 
 
-def check(path, digest, pending):
-    """Fail when the committed report is stale or holds a miss that the pending list lacks."""
+def expected(cells, corners):
+    """Every delay and transition table that a report must hold."""
+    return [Place(cell.name, corner.name, arc.related, arc.output, kind)
+            for corner in corners for cell in cells
+            for arc in logic.arcs(cell.functions, cell.inputs) if arc.output_rises
+            for kind in KINDS]
+
+
+def verdict(share, picoseconds):
+    """The verdict that a row's printed figures allow, or None when they sit on the bar."""
+    limit_share, limit_ps = 100 * LIMIT_SHARE, LIMIT_SECONDS / 1e-12
+    if share <= limit_share - ROUNDING or abs(picoseconds) <= limit_ps - ROUNDING:
+        return "within"
+    if share > limit_share + ROUNDING and abs(picoseconds) > limit_ps + ROUNDING:
+        return "OVER"
+    return None
+
+
+def check(path, digest, pending, tables_expected):
+    """Fail when the committed report is stale, incomplete or holds a miss that the pending list lacks."""
     path = Path(path)
     if not path.is_file():
         raise InterpolationError(f"{path}: no report; run make interpolation")
@@ -201,21 +223,48 @@ def check(path, digest, pending):
     if found[0] != digest:
         raise InterpolationError(f"{path}: measured sha256:{found[0][:12]}, but the netlists, index or "
                                  f"characteriser now give sha256:{digest[:12]}; run make interpolation")
-    rows = [line for line in text.splitlines() if line.startswith("| `")]
-    if not rows:
-        raise InterpolationError(f"{path}: no table rows")
-    misses = set()
-    for row in rows:
+
+    # read every table line
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if tuple(lines[:2]) != HEADER:
+        raise InterpolationError(f"{path}: no table header")
+    places, misses = [], set()
+    for row in lines[2:]:
         match = ROW.match(row)
         if not match:
             raise InterpolationError(f"{path}: cannot read row '{row}'")
-        if match.group(6) == "OVER":
-            misses.add(match.group(1))
+        name, corner, related, output, kind, share, picoseconds, _, _, said = match.groups()
+        allowed = verdict(float(share), float(picoseconds))
+        if allowed is not None and allowed != said:
+            raise InterpolationError(f"{path}: row '{row}' says {said}, but its figures are {allowed}")
+        places.append(Place(name, corner, related, output, kind))
+        if said == "OVER":
+            misses.add(name)
+
+    # hold the rows to the tables of the cells
+    if len(set(places)) != len(places):
+        raise InterpolationError(f"{path}: a table appears twice")
+    missing = [str(place) for place in tables_expected if place not in places]
+    extra = [str(place) for place in places if place not in tables_expected]
+    if missing or extra:
+        raise InterpolationError(f"{path}: lacks {missing or 'nothing'} and has {extra or 'nothing'} beyond "
+                                 f"the cells' tables; run make interpolation")
     unlisted = sorted(misses - listed(pending))
     if unlisted:
         raise InterpolationError(f"{path}: tables of {', '.join(unlisted)} miss the bar and no "
                                  f"release:interpolation row lists them")
-    return len(rows), sorted(misses)
+    return len(places), sorted(misses)
+
+
+def same_index(library, cell):
+    """Fail when a Liberty holds another index than the characteriser's, such as a stale build."""
+    wanted = (char.SLEWS, char.loads(cell.drive))
+    for arc in logic.arcs(cell.functions, cell.inputs):
+        found = grid(library, cell, arc)
+        if any(len(have) != len(want) or not np.allclose(have, want, rtol=1e-5, atol=0)
+               for have, want in zip(found, wanted)):
+            raise InterpolationError(f"{library.path}: the index of {cell.name} is not the characteriser's; "
+                                     f"run make lib")
 
 
 def main(argv=None):
@@ -235,17 +284,20 @@ def main(argv=None):
 
     chosen = char.corners(args.corners_file, args.corner)
     described = [char.describe(name, args.extracted, args.lef)[0] for name in args.cells]
-    digest = fingerprint(described, chosen)
+    digest = fingerprint(described, chosen, args.corners_file)
 
     # compare the committed report with what it measured
     if args.check:
-        rows, misses = check(args.check, digest, args.pending)
+        rows, misses = check(args.check, digest, args.pending, expected(described, chosen))
         print(f"interpolation: {args.check} is current (sha256:{digest[:12]}), {rows} tables, "
               f"{len(misses)} listed misses")
         return [], []
 
     # plan the centres of every cell at every corner
     libraries = {corner: tables.read(Path(args.lib) / f"corvane_{corner.name}.lib") for corner in chosen}
+    for library in libraries.values():
+        for cell in described:
+            same_index(library, cell)
     work = {(cell.name, corner): plan(cell, corner, libraries[corner]) for cell in described for corner in chosen}
     every = [job for arcs in work.values() for arc in arcs for job in arc]
     print(f"interpolation: {len(every)} ngspice runs on {args.jobs} workers", flush=True)

@@ -110,10 +110,12 @@ characteriser's own jobs, ramp, thresholds and slowest side state, on the extrac
 compares each centre with the bilinear value of the Liberty just built and prints, for each delay
 and transition table, the centre that lies furthest past the bar and where it lies. A table over
 the bar fails the target. It writes `doc/interpolation.md` with the same figures and a sha256
-fingerprint of what it measured: the extracted netlists, the index, the cell descriptions, the
-corners and the characteriser's sources. The centres cost nearly as much as characterisation
-itself, so CI does not simulate them. It runs `make interpolation-check` instead, which fails when
-the fingerprint no longer matches, when a row cannot be read, or when a table misses the bar and
+fingerprint of what it measured: the extracted netlists, the index, each cell's description and
+schematic, the corners and the characteriser's sources. The measure refuses a Liberty whose index
+is not the characteriser's. The centres cost nearly as much as characterisation itself, so CI
+does not simulate them. It runs `make interpolation-check` instead, which fails when the
+fingerprint no longer matches, when a row cannot be read or its verdict disagrees with its
+figures, when a table of the cells is missing or repeated, or when a table misses the bar and
 `signoff/pending` has no `release:interpolation:CELL` row for it. Run `make interpolation` and
 commit the report whenever a layout, the index or the characteriser changes.
 
