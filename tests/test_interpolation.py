@@ -21,6 +21,7 @@ SUPPLIES = {"VDD": 1.0, "VSS": 0.0}
 OHMS = 10e3
 NANO, PICO, FEMTO = 1e-9, 1e-12, 1e-15
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+LIMIT = interpolation.LIMIT_SHARE
 
 # the grid of interpolation_switch.lib, whose centres are 60 and 140 ps by 20 fF
 SLEWS = (20e-12, 100e-12, 180e-12)
@@ -464,3 +465,22 @@ def test_liberty_on_another_index_is_refused(path, same):
     else:
         with pytest.raises(InterpolationError, match="not the characteriser's"):
             interpolation.same_index(library, cell)
+
+
+@pytest.mark.parametrize("corner_name", ["tt_1p20V_25C", "ss_1p08V_125C"])
+def test_inv_2_between_grid_points_at_light_load(corner_name, tmp_path):
+    # the points where the kit's 7 by 7 index read inv_2's delays 8 to 18 % fast
+    points = ((0.2e-9, 6.96e-15), (0.05e-9, 5e-15), (0.0966e-9, 20e-15))
+    corner = char.corners(CORNERS_FILE, [corner_name])[0]
+    cell, _ = char.describe("inv_2", ROOT / "build" / "extracted", ROOT / "lef")
+    library = tables.read(ROOT / "lib" / f"corvane_{corner_name}.lib")
+    folder = spice.prepare(tmp_path)
+    for output_rises, kind in ((True, "cell_rise"), (False, "cell_fall")):
+        table = interpolation.in_seconds(library, tables.table(library, cell.name, "Y", "A", kind))
+        job = jobs.TableJob(cell, corner, "Y", "A", output_rises, not output_rises, (),
+                            tuple(slew for slew, _ in points), tuple(load for _, load in points))
+        simulated = job.run(folder)["delay"]
+        for at, (slew, load) in enumerate(points):
+            ratio = tables.at(table, slew, load) / simulated[at, at]
+            print(f"{corner_name} {kind} at {slew / NANO:.4g} ns, {load / FEMTO:.3g} fF: table / ngspice {ratio:.4f}")
+            assert ratio == pytest.approx(1.0, rel=0, abs=LIMIT)
