@@ -100,8 +100,9 @@ a second testbench on commit 4cdde1c found `inv_2`'s tables up to 18 % fast betw
 load and slew steps. At the centre of every table cell, `inv_2` misses by at most 3.84 % at 9 by
 9, 2.60 % at 11 by 11 and 1.65 % at 13 by 13. These come from the measure below, at both CI
 corners on commit b9ad9d6, with `POINTS` of `corvane/char/index.py` set to each size. 11 by 11 leaves about half the bar for larger cells, which
-bend more, while 13 by 13 would take characterisation of the first release past its CI budget
-(`doc/ci-time.md`).
+bend more. 13 by 13 would halve the error again, but it projects to about 29 of the 35 CPU minutes
+that characterisation of the first release may take in CI, against 21 at 11 by 11, before the
+flip-flop's constraint tables are counted (`doc/ci-time.md`).
 
 ### Interpolation between grid points
 
