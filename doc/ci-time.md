@@ -5,6 +5,69 @@ with an empty `HOME` on the landing's own last commit. CPU time is user plus sys
 stage and all its children, as bash's `time` reports it. CI must end within 60 minutes on a 2-core
 machine, so the whole run is held to about 100 CPU minutes.
 
+## Liberty tables that hold between their grid points
+
+Two runs of `bash .ci/run` on commit 0d8f33e ("README: the index's cost reason from the measured
+projection"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from a clean
+clone beside the working tree under `/work` with an empty `HOME`. The commit after it changes only
+this file. Both runs passed 495 tests and ended `SIGNOFF OPEN`, with only `routed` open. The whole
+run is the sum of its stages.
+
+| stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
+|---|---|---|---|---|---|
+| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 15.6 | 15.0 | 14.1 | 13.6 |
+| layout of both cells and LEF (`make cells lef`) | 5 (with venv) | 0.8 | 0.8 | 0.7 | 0.7 |
+| latch-up rules (`make latchup`, 2 cells) | 3 (with LEF) | 4.0 | 3.9 | 3.5 | 3.5 |
+| extraction (`signoff extract`) | 35 (with characterisation) | 0.9 | 1.8 | 0.7 | 1.0 |
+| characterisation (`make lib`, 11 by 11, 6 ngspice processes) | 35 (with extraction) | 8.0 | 26.7 | 12.6 | 24.2 |
+| interpolation report's fingerprint (`make interpolation-check`) | in the characterisation line | 0.5 | 1.4 | 0.6 | 0.8 |
+| pytest (495 tests) | 5 | 55.6 | 178.3 | 110.5 | 187.8 |
+| `signoff run signoff/corvane.toml` | 40 | 32.8 | 155.4 | 80.8 | 143.0 |
+| whole `.ci/run` | 100 | 118.1 | 383.2 | 223.5 | 374.6 |
+
+The 2-core run is the estimate for a 2-core machine: 224 s of wall time. The nineteen faults took
+26 s (8 cores) and 64 s (2 cores) of wall time in signoff's `faults` check. pytest grew by 79
+tests, most of them in `tests/test_interpolation.py`, whose ngspice runs (the switch inverter end
+to end and `inv_2` at six light-load points) take about 5 s.
+
+### Characterisation and the centre measure
+
+`make interpolation` is not part of CI. On the clone of 0d8f33e, held to 2 cores, it took 12.8 s
+of wall time and 23.6 s of CPU time for `inv_2` at both corners, beside 24.2 s for `make lib`.
+
+The cost of each index size was measured on the code of 0d8f33e with a script outside the
+project, which set the index size before it called `corvane.char` and then
+`corvane.char.interpolation` on `inv_2` at both corners, two workers held to 2 cores. The figures
+are the ngspice CPU time of four table jobs and two leakage runs, the mean of two runs.
+
+| index | transients per table job | characterisation (s) | centres (s) |
+|---|---|---|---|
+| 7 by 7 | 49 (centres 36) | 9.9 | 7.2 |
+| 11 by 11 | 121 (centres 100) | 22.5 | 18.9 |
+| 13 by 13 | 169 (centres 144) | 32.8 | 27.6 |
+
+The cost grows in proportion to the transients, at about 0.048 s of CPU time for each transient of
+`inv_2`. The first release runs 42 table jobs at each corner: 2 for each of `inv_1`, `inv_2`,
+`inv_8`, `buf_4` and `buf_8`, 4 for `nand2_2`, 10 for `a21oi_1` (its `B1` has three sensitising
+side states), 12 for `mux2_1` and 6 delay tables for `dfrbp_1`. The tie, tap and fill cells run
+none. Each job is weighted by its cost per transient against `inv_2`, as in R21 of the Corvane
+design review: 1.5 for `buf_4` and `buf_8`, 2.0 for `a21oi_1`, 4.0 for `mux2_1` and `dfrbp_1`, and
+1.0 for the rest. That gives 216 `inv_2`-sized jobs at the two corners.
+
+| work for 13 cells at 2 corners | CPU min | wall on 2 cores (min) |
+|---|---|---|
+| characterisation, 7 by 7 | 8.4 | 4.2 |
+| characterisation, 11 by 11 | 20.8 | 10.4 |
+| centres, 11 by 11 | 17.2 | 8.6 |
+| characterisation, 13 by 13 | 29.1 | 14.6 |
+| centres, 13 by 13 | 24.8 | 12.4 |
+
+Characterisation and centres together at 11 by 11 come to 38.0 CPU minutes, past the 35 that the
+budget gives characterisation, and the flip-flop's constraint tables are not yet counted. CI
+therefore checks the fingerprint of the committed report instead of simulating the centres. The
+projection is lower than the review's estimate (about 12 CPU minutes at 7 by 7 and 30 at 11 by 11).
+Both scale from `inv_2`, so each cell's own cost will be recorded here when it is drawn.
+
 ## Repairs from the review of the characterisation and latch-up landings
 
 Two runs of `bash .ci/run` on commit 46dd3bd ("Review table S3 and S4; README characterisation
@@ -79,7 +142,8 @@ Measured on commit 1adb6a8 ("LEF tests keep only the antenna figures"), in the s
 ## Characterisation cost per cell
 
 Characterisation runs one ngspice process for each arc, output edge and sensitising side state,
-with its 49 transients in an `alter` loop, and one for each cell's leakage. An `inv_2` corner runs
-three processes, about 7 to 9 s of CPU time. The tap has no arc and no device, so it runs nothing.
-`a21oi_1` will run about five times as many processes as `inv_2`. The budget of 35 CPU minutes
-for 13 cells at two corners allows about 1.3 minutes for each cell and corner.
+with its 121 transients in an `alter` loop, and one for each cell's leakage. An `inv_2` corner runs
+three processes, about 12 s of CPU time on the 11 by 11 index (`make lib` above). The tap has no arc
+and no device, so it runs nothing. `a21oi_1` will run about five times as many processes as
+`inv_2`. The projection above puts the first release at about 21 CPU minutes of characterisation
+at both CI corners, of the 35 that the budget allows.
