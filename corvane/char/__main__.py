@@ -176,16 +176,21 @@ def write(path, text):
     print(f"wrote {path}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise Corvane cells with ngspice")
+def cell_arguments(parser, work):
+    """Options shared by every command that simulates cells."""
     parser.add_argument("--corner", action="append", required=True, help="corner name, once for each")
     parser.add_argument("--corners-file", default="signoff/corvane_corners.limits.toml")
     parser.add_argument("--extracted", default="build/extracted", help="netlists from signoff extract")
     parser.add_argument("--lef", default="build/lef")
-    parser.add_argument("--work", default="build/char", help="run folders")
-    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default=work, help="run folders")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("cells", nargs="+", help="cell folder names, such as inv_2")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise Corvane cells with ngspice")
+    cell_arguments(parser, "build/char")
+    parser.add_argument("--out", default="build/lib")
     args = parser.parse_args(argv)
 
     chosen = corners(args.corners_file, args.corner)

@@ -4,7 +4,6 @@ import argparse
 import hashlib
 import math
 import re
-import os
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -269,17 +268,11 @@ def same_index(library, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Interpolation error at the centre of every table cell")
-    parser.add_argument("--corner", action="append", required=True, help="corner name, once for each")
-    parser.add_argument("--corners-file", default="signoff/corvane_corners.limits.toml")
-    parser.add_argument("--extracted", default="build/extracted", help="netlists from signoff extract")
-    parser.add_argument("--lef", default="build/lef")
+    char.cell_arguments(parser, "build/interpolation")
     parser.add_argument("--lib", default="build/lib", help="Liberty written by make lib")
-    parser.add_argument("--work", default="build/interpolation", help="run folders")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--report", help="write the worst centres and the fingerprint here")
     parser.add_argument("--check", help="simulate nothing; fail when this report is stale")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("cells", nargs="+", help="cell folder names, such as inv_2")
     args = parser.parse_args(argv)
 
     chosen = char.corners(args.corners_file, args.corner)

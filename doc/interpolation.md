@@ -3,7 +3,7 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:53ce8352e244abb9b99981cbc2bed20f315722d8f19477b5493751b675a5e150`
+Fingerprint: `sha256:1e871581f3f9508ad6320d00a652a5f5d6f3165dcdbcaffb20b2348de2459f26`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
