@@ -7,33 +7,35 @@ machine, so the whole run is held to about 100 CPU minutes.
 
 ## Liberty tables that hold between their grid points
 
-Two runs of `bash .ci/run` on commit 0d8f33e ("README: the index's cost reason from the measured
-projection"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from a clean
-clone beside the working tree under `/work` with an empty `HOME`. The commit after it changes only
-this file. Both runs passed 495 tests and ended `SIGNOFF OPEN`, with only `routed` open. The whole
-run is the sum of its stages.
+Two runs of `bash .ci/run` on commit a55b8d0 ("Characteriser and interpolation measure share
+their cell options"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from
+a clean clone beside the working tree under `/work` with an empty `HOME`. The commit after it
+changes only this file. Both runs passed 495 tests and ended `SIGNOFF OPEN`, with only `routed`
+open. The whole run is the sum of its stages.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
 |---|---|---|---|---|---|
-| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 15.6 | 15.0 | 14.1 | 13.6 |
-| layout of both cells and LEF (`make cells lef`) | 5 (with venv) | 0.8 | 0.8 | 0.7 | 0.7 |
-| latch-up rules (`make latchup`, 2 cells) | 3 (with LEF) | 4.0 | 3.9 | 3.5 | 3.5 |
-| extraction (`signoff extract`) | 35 (with characterisation) | 0.9 | 1.8 | 0.7 | 1.0 |
-| characterisation (`make lib`, 11 by 11, 6 ngspice processes) | 35 (with extraction) | 8.0 | 26.7 | 12.6 | 24.2 |
-| interpolation report's fingerprint (`make interpolation-check`) | in the characterisation line | 0.5 | 1.4 | 0.6 | 0.8 |
-| pytest (495 tests) | 5 | 55.6 | 178.3 | 110.5 | 187.8 |
-| `signoff run signoff/corvane.toml` | 40 | 32.8 | 155.4 | 80.8 | 143.0 |
-| whole `.ci/run` | 100 | 118.1 | 383.2 | 223.5 | 374.6 |
+| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 15.2 | 14.8 | 17.5 | 17.0 |
+| layout of both cells and LEF (`make cells lef`) | 5 (with venv) | 0.7 | 0.7 | 1.0 | 1.0 |
+| latch-up rules (`make latchup`, 2 cells) | 3 (with LEF) | 3.7 | 3.7 | 4.6 | 4.6 |
+| extraction (`signoff extract`) | 35 (with characterisation) | 0.8 | 1.9 | 0.9 | 1.3 |
+| characterisation (`make lib`, 11 by 11, 6 ngspice processes) | 35 (with extraction) | 8.1 | 27.5 | 14.4 | 27.1 |
+| interpolation report's fingerprint (`make interpolation-check`) | in the characterisation line | 0.6 | 1.4 | 0.6 | 0.7 |
+| pytest (495 tests) | 5 | 61.2 | 203.7 | 124.4 | 210.5 |
+| `signoff run signoff/corvane.toml` | 40 | 35.6 | 164.0 | 73.3 | 131.1 |
+| whole `.ci/run` | 100 | 125.9 | 417.8 | 236.8 | 393.3 |
 
-The 2-core run is the estimate for a 2-core machine: 224 s of wall time. The nineteen faults took
-26 s (8 cores) and 64 s (2 cores) of wall time in signoff's `faults` check. pytest grew by 79
+The 2-core run is the estimate for a 2-core machine: 237 s of wall time. The nineteen faults took
+28 s (8 cores) and 58 s (2 cores) of wall time in signoff's `faults` check. pytest grew by 79
 tests, most of them in `tests/test_interpolation.py`, whose ngspice runs (the switch inverter end
-to end and `inv_2` at six light-load points) take about 5 s.
+to end and `inv_2` at six light-load points) take about 5 s. It now takes about 3.5 of its 5 CPU
+minutes.
 
 ### Characterisation and the centre measure
 
 `make interpolation` is not part of CI. On the clone of 0d8f33e, held to 2 cores, it took 12.8 s
-of wall time and 23.6 s of CPU time for `inv_2` at both corners, beside 24.2 s for `make lib`.
+of wall time and 23.6 s of CPU time for `inv_2` at both corners, beside 24.2 s of CPU time for
+`make lib` in the 2-core CI run of that commit.
 
 The cost of each index size was measured on the code of 0d8f33e with a script outside the
 project, which set the index size before it called `corvane.char` and then
@@ -143,7 +145,7 @@ Measured on commit 1adb6a8 ("LEF tests keep only the antenna figures"), in the s
 
 Characterisation runs one ngspice process for each arc, output edge and sensitising side state,
 with its 121 transients in an `alter` loop, and one for each cell's leakage. An `inv_2` corner runs
-three processes, about 12 s of CPU time on the 11 by 11 index (`make lib` above). The tap has no arc
+three processes, about 12 to 14 s of CPU time on the 11 by 11 index (`make lib` above). The tap has no arc
 and no device, so it runs nothing. `a21oi_1` will run about five times as many processes as
 `inv_2`. The projection above puts the first release at about 21 CPU minutes of characterisation
 at both CI corners, of the 35 that the budget allows.
