@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import itertools
 import math
 import re
 import sys
@@ -77,7 +78,7 @@ def worst(table, slews, loads, simulated):
     if simulated.shape != (len(slews), len(loads)):
         raise InterpolationError(f"{simulated.shape} simulated values for {len(slews)} slews by {len(loads)} loads")
     found = None
-    for (row, slew), (column, load) in ((pair, other) for pair in enumerate(slews) for other in enumerate(loads)):
+    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
         value = simulated[row, column]
         expected = tables.at(table, slew, load)
         if not (math.isfinite(value) and math.isfinite(expected)):

@@ -3,7 +3,7 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:1e871581f3f9508ad6320d00a652a5f5d6f3165dcdbcaffb20b2348de2459f26`
+Fingerprint: `sha256:06a75f69d1247e5fdec2677a6fe066c8be52954ddd314b783ab125cf3b5b70b9`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
