@@ -9,8 +9,9 @@ machine, so the whole run is held to about 100 CPU minutes.
 
 Two runs of `bash .ci/run` on commit a55b8d0 ("Characteriser and interpolation measure share
 their cell options"), one with all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from
-a clean clone beside the working tree under `/work` with an empty `HOME`. The commit after it
-changes only this file. Both runs passed 495 tests and ended `SIGNOFF OPEN`, with only `routed`
+a clean clone beside the working tree under `/work` with an empty `HOME`. The commits after it
+change this file and walk the measure's centres with `itertools.product`, which remade
+`doc/interpolation.md` with a new fingerprint and the same figures. Both runs passed 495 tests and ended `SIGNOFF OPEN`, with only `routed`
 open. The whole run is the sum of its stages.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
