@@ -48,6 +48,7 @@ class Cell:
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.devices = {}
         self.pins = {}
+        self.butted = False
 
     # basic shapes
 
@@ -69,12 +70,13 @@ class Cell:
         self.box("Metal1", x1, y1, x2, y2)
 
     def pin(self, net, x1, y1, x2, y2):
-        """A Metal1 pin: wire, pin shape and one label at its centre."""
+        """A Metal1 pin: wire and pin shape, labelled at the centre of the net's first shape."""
         t = self.template
         self.m1(x1, y1, x2, y2)
         self.box("Metal1.pin", x1, y1, x2, y2)
-        centre = db.Trans(t.dbu((x1 + x2) / 2), t.dbu((y1 + y2) / 2))
-        self.top.shapes(self.index["Metal1.text"]).insert(db.Text(net, centre))
+        if net not in self.pins:
+            centre = db.Trans(t.dbu((x1 + x2) / 2), t.dbu((y1 + y2) / 2))
+            self.top.shapes(self.index["Metal1.text"]).insert(db.Text(net, centre))
         self.pins.setdefault(net, []).append((x1, y1, x2, y2))
 
     def gate_contact(self, x, y, poly_box):
@@ -112,6 +114,41 @@ class Cell:
     def device(self, kind, w, l, nf, x, y, run_dir=None):
         """Place one transistor centred on (x, y)."""
         return self.place([(kind, w, l, nf, x, y)], run_dir)[0]
+
+    def butt(self, row, source_x):
+        """Join the outer rail source whose Cont is centred on source_x to the nearer side column.
+
+        Source and ring become one Activ, split only by the edge of the pSD frame or window.
+        """
+        t = self.template
+        if row not in ("nmos", "pmos"):
+            raise DrawError(f"{self.name}: no device row '{row}'")
+        low, high = getattr(t, row)
+        left = source_x < self.width / 2
+        end = (source_x if left else self.width - source_x) + CONT / 2 + template_module.RULE["Cnt.f"]
+        if end < t.butted_end - template_module.EPS:
+            raise DrawError(f"{self.name}: butted {row} source at x {source_x} puts its gate {end:.3f} um "
+                            f"from the cell edge, below ends.butted ({t.butted_end})")
+
+        # fill from the column's inner edge to the source Activ
+        reach = CONT / 2 + CONT_ENCLOSURE
+        column = t.ring_width / 2
+        if left:
+            self.box("Activ", column, low, source_x - reach, high)
+        else:
+            self.box("Activ", source_x + reach, low, self.width - column, high)
+        self.butted = True
+
+    def drop_pmos_psd(self):
+        """Remove the generator's own pSD from every PMOS of the cell.
+
+        It reaches past the device Activ into the N+ side column, where a neighbour's pSD then
+        breaks pSD.b in abutment. The template's PMOS window covers the devices instead.
+        """
+        psd = self.index["pSD"]
+        for key, cell in self.devices.items():
+            if "_pmos_" in key:
+                cell.shapes(psd).clear()
 
     # template frame
 
@@ -174,6 +211,8 @@ class Cell:
 
     def write(self, path=None):
         """Write the GDS under a temporary name, then rename it into place."""
+        if self.butted:
+            self.drop_pmos_psd()
         path = device_cache.write_gds(self.layout, path or GDS_DIR / f"{self.name}.gds")
         print(f"wrote {path}")
         return path

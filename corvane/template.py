@@ -16,6 +16,9 @@ RULE = {
     "Cnt.c": 0.07,
     "Cnt.d": 0.07,
     "Cnt.e": 0.14,
+    "Cnt.f": 0.11,
+    "Cnt.g1": 0.09,
+    "Cnt.g2": 0.09,
     "Gat.d": 0.07,
     "M1.a": 0.16,
     "M1.b": 0.18,
@@ -23,8 +26,12 @@ RULE = {
     "NW.e": 0.24,
     "NW.f": 0.24,
     "pSD.a": 0.31,
+    "pSD.c": 0.18,
     "pSD.c1": 0.03,
+    "pSD.d": 0.18,
     "pSD.d1": 0.03,
+    "pSD.e": 0.30,
+    "pSD.f": 0.30,
     "pSD.i": 0.30,
     "pSD.j": 0.30,
 }
@@ -71,6 +78,8 @@ class Template:
     pmos: tuple
     n_gate_cont: tuple
     p_gate_cont: tuple
+    butted_end: float
+    plain_end: float
 
     def dbu(self, value):
         """um to database units (1 nm)."""
@@ -89,12 +98,13 @@ class Template:
 
 KEYS = {
     "": {"height", "site_name", "site_width", "grid", "rail_width", "ring_width", "ring_sides",
-         "n_to_p_min", "tracks", "ring", "nwell", "psd", "devices"},
+         "n_to_p_min", "tracks", "ring", "nwell", "psd", "devices", "ends"},
     "tracks": {"m1_pitch", "m2_pitch", "m2_offset", "pins"},
     "ring": {"p_band", "p_middle", "n_middle", "n_band", "cont_offset"},
     "nwell": {"bottom", "top", "side"},
     "psd": {"band", "column", "middle", "window_inset", "window"},
     "devices": {"nmos", "pmos", "n_gate_cont", "p_gate_cont"},
+    "ends": {"butted", "plain"},
 }
 
 
@@ -167,6 +177,7 @@ def parse(text, where="template"):
     nwell = _table(data, "nwell", where)
     psd = _table(data, "psd", where)
     devices = _table(data, "devices", where)
+    ends = _table(data, "ends", where)
 
     for key in ("site_name", "ring_sides"):
         if key not in data or not isinstance(data[key], str):
@@ -207,6 +218,8 @@ def parse(text, where="template"):
         pmos=_span(devices, "pmos", f"{where} [devices]"),
         n_gate_cont=_span(devices, "n_gate_cont", f"{where} [devices]"),
         p_gate_cont=_span(devices, "p_gate_cont", f"{where} [devices]"),
+        butted_end=_number(ends, "butted", f"{where} [ends]"),
+        plain_end=_number(ends, "plain", f"{where} [ends]"),
     )
     check(tpl)
     return tpl
@@ -237,7 +250,8 @@ def check(t):
     values = [t.height, t.m2_pitch, t.m2_offset, t.rail_width, t.ring_width, t.n_to_p_min, t.cont_offset,
               t.nwell_bottom, t.nwell_top, t.nwell_side, t.psd_column, t.psd_window_inset,
               *t.pin_tracks, *t.p_band, *t.p_middle, *t.n_middle, *t.n_band, *t.psd_band,
-              *t.psd_middle, *t.psd_window, *t.nmos, *t.pmos, *t.n_gate_cont, *t.p_gate_cont]
+              *t.psd_middle, *t.psd_window, *t.nmos, *t.pmos, *t.n_gate_cont, *t.p_gate_cont,
+              t.butted_end, t.plain_end]
     need(all(_on_grid(v, t.grid) for v in values), "a value is off the 0.005 um grid")
     need(abs(t.m2_pitch - t.site_width) < EPS, "Metal2 track pitch must be the site width (one track per site)")
     need(abs(t.m2_offset - t.site_width / 2) < EPS, "Metal2 tracks must sit at the site centres")
@@ -304,6 +318,26 @@ def check(t):
     need(t.psd_window[1] <= t.n_band[0] - RULE["pSD.d1"] + EPS, "psd.window too near the N+ band (pSD.d1)")
     need(abs(t.n_to_p_min - (t.pmos[0] - t.nmos[1])) < EPS,
          "n_to_p_min must be the template's own NMOS-to-PMOS Activ distance")
+
+    # row ends, from the cell edge to the nearest gate edge
+    # The generator puts source and drain Cont exactly Cnt.f from the gate, so a source column
+    # adds Cnt.a + Cnt.f to the Cont's own place.
+    contact = RULE["Cnt.a"] + RULE["Cnt.f"]
+    need(t.butted_end >= t.psd_column + RULE["Cnt.g1"] + contact - EPS,
+         "ends.butted puts the NMOS source Cont too near the pSD column (Cnt.g1)")
+    need(t.butted_end >= t.psd_window_inset + RULE["Cnt.g2"] + contact - EPS,
+         "ends.butted puts the PMOS source Cont outside the pSD window (Cnt.g2)")
+    need(t.butted_end >= t.psd_column + RULE["pSD.j"] - EPS, "ends.butted puts the NMOS gate too near the pSD column (pSD.j)")
+    need(t.butted_end >= t.psd_window_inset + RULE["pSD.i"] - EPS,
+         "ends.butted leaves the PMOS gate too little pSD window (pSD.i)")
+    need(t.psd_column + t.ring_width / 2 >= RULE["pSD.e"] - EPS, "psd.column leaves the butted P+ tie too narrow (pSD.e)")
+    need(t.psd_window_inset + t.ring_width / 2 >= RULE["pSD.f"] - EPS,
+         "psd.window_inset leaves the butted N+ tie too narrow (pSD.f)")
+    source = RULE["Cnt.c"] + contact
+    need(t.plain_end >= t.ring_width / 2 + RULE["Act.b"] + source - EPS, "ends.plain puts the source Activ too near the side column (Act.b)")
+    need(t.plain_end >= t.psd_window_inset + RULE["pSD.c"] + source - EPS,
+         "ends.plain leaves the PMOS Activ too little pSD window (pSD.c)")
+    need(t.plain_end >= t.psd_column + RULE["pSD.d"] + source - EPS, "ends.plain puts the NMOS Activ too near the pSD column (pSD.d)")
 
     # pin tracks in the middle channel
     low = t.n_gate_cont[1] + RULE["M1.b"] + RULE["M1.a"] / 2

@@ -45,16 +45,16 @@ def row(text, label):
 
 
 def test_area_against_hand_calculation(out):
-    assert cells.macro_size(ROOT / "lef" / "corvane_inv_2.lef", "corvane_inv_2") == (2.4, 5.46)
+    assert cells.macro_size(ROOT / "lef" / "corvane_inv_2.lef", "corvane_inv_2") == (1.92, 5.46)
     kit_lef = datasheet.kit_folder() / "lef" / "sg13g2_stdcell.lef"
     assert cells.macro_size(kit_lef, "sg13g2_inv_2") == (1.92, 3.78)
 
-    # 2.40 x 5.46 = 13.104 um2 against 1.92 x 3.78 = 7.2576 um2
+    # 1.92 x 5.46 = 10.4832 um2 against 1.92 x 3.78 = 7.2576 um2
     text = datasheet.build("inv_2", out, OURS, KIT)
-    assert "| `corvane_inv_2` | 2.400 | 5.460 | 13.10 |" in text
+    assert "| `corvane_inv_2` | 1.920 | 5.460 | 10.48 |" in text
     assert "| `sg13g2_inv_2` | 1.920 | 3.780 | 7.258 |" in text
-    assert "takes 1.806 times the area of `sg13g2_inv_2`" in text
-    print("area 13.104 um2 against 7.2576 um2, ratio 1.806")
+    assert "takes 1.444 times the area of `sg13g2_inv_2`" in text
+    print("area 10.4832 um2 against 7.2576 um2, ratio 1.444")
 
 
 def test_delay_ratio_is_ours_over_kit(out):

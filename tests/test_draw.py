@@ -142,3 +142,91 @@ def test_pin():
     assert wire == shape == [(590, 1330, 850, 3750)]
     assert labels == [("nokit_cell", 8, 25, "A", 720, 2540)]
     assert cell.pins == {"A": [(0.59, 1.33, 0.85, 3.75)]}
+
+
+def test_pin_of_two_shapes_has_one_label():
+    cell = Cell("nokit_cell", 1.92)
+    cell.pin("A", 0.32, 1.33, 0.58, 3.75)
+    cell.pin("A", 0.095, 1.72, 0.32, 3.36)
+    labels = texts(cell.layout)
+    print(f"pin shapes {boxes(cell.layout, cell.top, 'Metal1.pin')}, labels {labels}")
+    assert boxes(cell.layout, cell.top, "Metal1.pin") == [(95, 1720, 320, 3360), (320, 1330, 580, 3750)]
+    assert labels == [("nokit_cell", 8, 25, "A", 450, 2540)]
+
+
+# butted sources
+
+@pytest.mark.parametrize("row, source_x, expected", [
+    ("nmos", 0.45, (150, 480, 300, 1220)),
+    ("pmos", 0.45, (150, 3860, 300, 4980)),
+    ("nmos", 1.47, (1620, 480, 1770, 1220)),
+    ("pmos", 1.47, (1620, 3860, 1770, 4980)),
+], ids=["nmos left", "pmos left", "nmos right", "pmos right"])
+def test_butt_fills_to_the_column(row, source_x, expected):
+    cell = Cell("nokit_cell", 1.92)
+    cell.butt(row, source_x)
+    activ = boxes(cell.layout, cell.top, "Activ")
+    print(f"{row} source at {source_x}: Activ {activ}")
+    assert activ == [expected]
+    assert cell.butted
+
+
+@pytest.mark.parametrize("source_x, expected", [
+    (0.35, (150, 480, 200, 1220)),
+    (1.57, (1720, 480, 1770, 1220)),
+], ids=["left", "right"])
+def test_butt_on_the_least_end(source_x, expected):
+    # Cont 0.09 inside the pSD column edge at 0.18, gate edge 0.54 from the cell edge
+    cell = Cell("nokit_cell", 1.92)
+    cell.butt("nmos", source_x)
+    assert boxes(cell.layout, cell.top, "Activ") == [expected]
+    print(f"source at {source_x} butted on the least end")
+
+
+@pytest.mark.parametrize("source_x", [0.345, 1.575], ids=["left", "right"])
+def test_butt_past_the_least_end_fails(source_x):
+    cell = Cell("nokit_cell", 1.92)
+    with pytest.raises(DrawError, match="below ends.butted"):
+        cell.butt("nmos", source_x)
+    assert not cell.butted
+    print(f"source at {source_x} refused")
+
+
+def test_butt_unknown_row_fails():
+    cell = Cell("nokit_cell", 1.92)
+    with pytest.raises(DrawError, match="no device row 'ring'"):
+        cell.butt("ring", 0.45)
+    print("row 'ring' refused")
+
+
+def fake_devices(cell):
+    """Two device cells, each with one pSD box, without running the generator."""
+    psd = cell.index["pSD"]
+    for key in ("sg13_lv_pmos_w2240_l130_nf2", "sg13_lv_nmos_w1480_l130_nf2"):
+        device = cell.layout.create_cell(key)
+        device.shapes(psd).insert(db.Box(-840, -860, 840, 860))
+        cell.devices[key] = device
+        cell.top.insert(db.CellInstArray(device.cell_index(), db.Trans(960, 4420)))
+
+
+def psd_by_cell(path):
+    layout = read_gds(path)
+    index = layout.layer(*draw.LAYERS["pSD"])
+    return {cell.name: cell.shapes(index).size() for cell in layout.each_cell() if cell.name != "nokit_cell"}
+
+
+def test_butted_cell_drops_pmos_psd(tmp_path):
+    cell = Cell("nokit_cell", 1.92)
+    fake_devices(cell)
+    cell.butt("nmos", 0.45)
+    found = psd_by_cell(cell.write(tmp_path / "nokit_cell.gds"))
+    print(f"pSD shapes by device cell: {found}")
+    assert found == {"sg13_lv_pmos_w2240_l130_nf2": 0, "sg13_lv_nmos_w1480_l130_nf2": 1}
+
+
+def test_plain_cell_keeps_pmos_psd(tmp_path):
+    cell = Cell("nokit_cell", 1.92)
+    fake_devices(cell)
+    found = psd_by_cell(cell.write(tmp_path / "nokit_cell.gds"))
+    print(f"pSD shapes by device cell: {found}")
+    assert found == {"sg13_lv_pmos_w2240_l130_nf2": 1, "sg13_lv_nmos_w1480_l130_nf2": 1}

@@ -92,7 +92,7 @@ def label_in_child(layout, top):
     move_label("A")(layout, top)
     child = layout.create_cell("nokit_label")
     child.shapes(layout.layer(*lef.LAYER["Metal1.text"])).insert(db.Text("A", db.Trans(0, 0)))
-    top.insert(db.CellInstArray(child.cell_index(), db.Trans(720, 2540)))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(450, 2540)))
 
 
 def test_inv_2_antenna_areas(inv_2):
@@ -128,7 +128,7 @@ def test_bad_schematic_fails(inv_2, name, rule):
                  id="label off its wire"),
     pytest.param(move_label("Y"), "labelled nets ['A', 'VDD', 'VSS'] differ from the schematic's ports",
                  id="label missing"),
-    pytest.param(add_label("Y", 0.72, 3.00), "share one wire", id="two nets on one wire"),
+    pytest.param(add_label("Y", 0.45, 3.00), "share one wire", id="two nets on one wire"),
     pytest.param(set_boundary(0, 0, 2.405, 5.46), "is not a whole number of sites", id="width 2.405"),
     pytest.param(set_boundary(0, 0, 2.395, 5.46), "is not a whole number of sites", id="width 2.395"),
     pytest.param(set_boundary(0, 0, 2.40, 5.465), "is not the template's 5.46", id="height 5.465"),

@@ -7,15 +7,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from corvane.draw import Cell, M1_END, CONT, POLY_ENCLOSURE  # noqa: E402
-from corvane.template import RULE, SD_METAL_INSET  # noqa: E402
+from corvane.template import RULE, SD_METAL_INSET, middle_channel  # noqa: E402
 
-WIDTH = 2.40
-CENTRE = 1.20
+WIDTH = 1.92
+CENTRE = 0.96
 FINGERS = 2
 FINGER_PITCH = 0.51
 SD_HALF = 0.13
-POLY_BAR = (0.57, 1.52)
-GATE_X = 0.72
+GATE_LENGTH = 0.13
+# Metal1 reaches this far past a Via1 centre on a landing side (V1.c1 0.05 beyond the 0.19 cut)
+VIA_REACH = 0.145
 
 
 def build(path=None):
@@ -29,32 +30,45 @@ def build(path=None):
     n_width = round(FINGERS * (t.nmos[1] - t.nmos[0]), 3)
     p_width = round(FINGERS * (t.pmos[1] - t.pmos[0]), 3)
     cell.place([
-        ("sg13_lv_nmos", n_width, 0.13, FINGERS, CENTRE, n_y),
-        ("sg13_lv_pmos", p_width, 0.13, FINGERS, CENTRE, p_y),
+        ("sg13_lv_nmos", n_width, GATE_LENGTH, FINGERS, CENTRE, n_y),
+        ("sg13_lv_pmos", p_width, GATE_LENGTH, FINGERS, CENTRE, p_y),
     ])
     n_metal = (t.nmos[0] + SD_METAL_INSET, t.nmos[1] - SD_METAL_INSET)
     p_metal = (t.pmos[0] + SD_METAL_INSET, t.pmos[1] - SD_METAL_INSET)
 
-    # join each pair of gate fingers with a GatPoly bar and contact it
-    # The bar runs down to Gat.d from the Activ, so it meets the finger ends for any pad height.
-    half = CONT / 2
-    n_cont = sum(t.n_gate_cont) / 2
-    p_cont = sum(t.p_gate_cont) / 2
-    cell.gate_contact(GATE_X, n_cont, (POLY_BAR[0], t.nmos[1] + RULE["Gat.d"],
-                                       POLY_BAR[1], t.n_gate_cont[1] + POLY_ENCLOSURE))
-    cell.gate_contact(GATE_X, p_cont, (POLY_BAR[0], t.p_gate_cont[0] - POLY_ENCLOSURE,
-                                       POLY_BAR[1], t.pmos[0] - RULE["Gat.d"]))
+    # butt both sources of each row against the side columns
+    sources = (CENTRE - FINGER_PITCH, CENTRE + FINGER_PITCH)
+    for row in ("nmos", "pmos"):
+        for x in sources:
+            cell.butt(row, x)
 
-    # tie both sources to their rails
-    for x in (CENTRE - FINGER_PITCH, CENTRE + FINGER_PITCH):
+    # tie the sources to their rails
+    for x in sources:
         cell.m1(x - SD_HALF, 0, x + SD_HALF, n_metal[1])
         cell.m1(x - SD_HALF, p_metal[0], x + SD_HALF, t.height)
 
-    # input strap from gate pad to gate pad
-    cell.pin("A", GATE_X - SD_HALF, n_cont - half - M1_END, GATE_X + SD_HALF, p_cont + half + M1_END)
+    # join each pair of gate fingers with a GatPoly bar, contacted above the left source
+    # The drain strap takes the middle column, so the input pad sits over the left source strap.
+    half = CONT / 2
+    gate_x = sources[0]
+    bar = (gate_x - half - POLY_ENCLOSURE, CENTRE + FINGER_PITCH / 2 + GATE_LENGTH / 2)
+    n_cont = sum(t.n_gate_cont) / 2
+    p_cont = sum(t.p_gate_cont) / 2
+    cell.gate_contact(gate_x, n_cont, (bar[0], t.nmos[1] + RULE["Gat.d"],
+                                       bar[1], t.n_gate_cont[1] + POLY_ENCLOSURE))
+    cell.gate_contact(gate_x, p_cont, (bar[0], t.p_gate_cont[0] - POLY_ENCLOSURE,
+                                       bar[1], t.pmos[0] - RULE["Gat.d"]))
 
-    # output strap joining both drains
+    # input strap from pad to pad, widened over the channel to the Metal2 track at x 0.24
+    channel = middle_channel(t)
+    a_track = t.m2_tracks(WIDTH)[0]
+    cell.pin("A", gate_x - SD_HALF, n_cont - half - M1_END, gate_x + SD_HALF, p_cont + half + M1_END)
+    cell.pin("A", a_track - VIA_REACH, channel[0], gate_x - SD_HALF, channel[1])
+
+    # output strap joining both drains, widened over the channel to the Metal2 track at x 1.20
+    y_track = t.m2_tracks(WIDTH)[2]
     cell.pin("Y", CENTRE - SD_HALF, n_metal[0], CENTRE + SD_HALF, p_metal[1])
+    cell.pin("Y", CENTRE + SD_HALF, channel[0], y_track + VIA_REACH, channel[1])
 
     return cell.write(path)
 

@@ -38,3 +38,7 @@ nmos = [0.48, 1.22]
 pmos = [3.86, 4.98]
 n_gate_cont = [1.38, 1.54]
 p_gate_cont = [3.54, 3.70]
+
+[ends]
+butted = 0.54
+plain = 0.70

@@ -3,15 +3,15 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:06a75f69d1247e5fdec2677a6fe066c8be52954ddd314b783ab125cf3b5b70b9`
+Fingerprint: `sha256:f35f1710b608ba693d4c8f821dfa77e190c000ff6fb5531fd2c3a515d7b9a786`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
-| `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_rise | 2.58 | -17.79 | 2.009 | 97.14 | within |
+| `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_rise | 2.58 | -17.80 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | rise_transition | 2.08 | -12.08 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_fall | 2.47 | -16.83 | 2.009 | 97.14 | within |
-| `corvane_inv_2` | tt_1p20V_25C | A to Y | fall_transition | 2.24 | +1.98 | 0.1652 | 48.49 | within |
+| `corvane_inv_2` | tt_1p20V_25C | A to Y | fall_transition | 2.23 | +3.65 | 0.2667 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_rise | 2.60 | -24.48 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | rise_transition | 2.10 | +6.88 | 0.4383 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_fall | 2.47 | -22.65 | 2.009 | 97.14 | within |
-| `corvane_inv_2` | ss_1p08V_125C | A to Y | fall_transition | 2.42 | +6.50 | 0.4383 | 97.14 | within |
+| `corvane_inv_2` | ss_1p08V_125C | A to Y | fall_transition | 2.42 | +6.51 | 0.4383 | 97.14 | within |

@@ -16,10 +16,10 @@
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---:|---:|---:|
-| `corvane_inv_2` | 2.400 | 5.460 | 13.10 |
+| `corvane_inv_2` | 1.920 | 5.460 | 10.48 |
 | `sg13g2_inv_2` | 1.920 | 3.780 | 7.258 |
 
-Both areas are the SIZE of the cell's LEF macro. `corvane_inv_2` takes 1.806 times the area of `sg13g2_inv_2`.
+Both areas are the SIZE of the cell's LEF macro. `corvane_inv_2` takes 1.444 times the area of `sg13g2_inv_2`.
 
 ## Layout
 
@@ -35,12 +35,12 @@ The figures are read from lib/corvane_tt_1p20V_25C.lib and, for `sg13g2_inv_2`, 
 
 | Figure | Unit | Corvane | Kit | Corvane / kit |
 |---|---|---:|---:|---:|
-| Delay rise, A to Y | ns | 0.3315 | 0.3625 | 0.914 |
-| Delay fall, A to Y | ns | 0.3008 | 0.3365 | 0.894 |
+| Delay rise, A to Y | ns | 0.3314 | 0.3625 | 0.914 |
+| Delay fall, A to Y | ns | 0.3007 | 0.3365 | 0.894 |
 | Transition rise, A to Y | ns | 0.2769 | 0.3098 | 0.894 |
 | Transition fall, A to Y | ns | 0.2127 | 0.2572 | 0.827 |
-| Input capacitance, A | fF | 6.956 | 5.675 | 1.226 |
-| Internal energy, A to Y, rise plus fall | fJ | 7.196 | 6.068 | 1.186 |
+| Input capacitance, A | fF | 6.919 | 5.675 | 1.219 |
+| Internal energy, A to Y, rise plus fall | fJ | 7.145 | 6.068 | 1.178 |
 | Leakage, cell | pW | 91.51 | 126.0 | 0.727 |
 
 ### Slow corner (ss, 1.08 V, 125 C)
@@ -49,12 +49,12 @@ The figures are read from lib/corvane_ss_1p08V_125C.lib and, for `sg13g2_inv_2`,
 
 | Figure | Unit | Corvane | Kit | Corvane / kit |
 |---|---|---:|---:|---:|
-| Delay rise, A to Y | ns | 0.4451 | 0.4874 | 0.913 |
-| Delay fall, A to Y | ns | 0.4054 | 0.4594 | 0.883 |
-| Transition rise, A to Y | ns | 0.4112 | 0.4338 | 0.948 |
+| Delay rise, A to Y | ns | 0.4449 | 0.4874 | 0.913 |
+| Delay fall, A to Y | ns | 0.4053 | 0.4594 | 0.882 |
+| Transition rise, A to Y | ns | 0.4111 | 0.4338 | 0.948 |
 | Transition fall, A to Y | ns | 0.3288 | 0.3667 | 0.897 |
-| Input capacitance, A | fF | 6.720 | 5.343 | 1.258 |
-| Internal energy, A to Y, rise plus fall | fJ | 5.803 | 4.904 | 1.183 |
+| Input capacitance, A | fF | 6.682 | 5.343 | 1.250 |
+| Internal energy, A to Y, rise plus fall | fJ | 5.754 | 4.904 | 1.173 |
 | Leakage, cell | pW | 602.5 | 612.9 | 0.983 |
 
 The kit's Liberty was characterised with the kit's buf_1 driving each input, which puts its tables up to 17 % above those of the same cell driven by a straight ramp, as the Corvane cells are. Until a like-for-like comparison exists, the delay ratios are biased in Corvane's favour.
