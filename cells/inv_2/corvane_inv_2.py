@@ -59,14 +59,15 @@ def build(path=None):
     cell.gate_contact(gate_x, p_cont, (bar[0], t.p_gate_cont[0] - POLY_ENCLOSURE,
                                        bar[1], t.pmos[0] - RULE["Gat.d"]))
 
-    # input strap from pad to pad, widened over the channel to the Metal2 track at x 0.24
+    # input strap from pad to pad, widened over the channel to the next Metal2 track on the left
     channel = middle_channel(t)
-    a_track = t.m2_tracks(WIDTH)[0]
+    tracks = t.m2_tracks(WIDTH)
+    a_track = max(x for x in tracks if x < gate_x - SD_HALF)
     cell.pin("A", gate_x - SD_HALF, n_cont - half - M1_END, gate_x + SD_HALF, p_cont + half + M1_END)
     cell.pin("A", a_track - VIA_REACH, channel[0], gate_x - SD_HALF, channel[1])
 
-    # output strap joining both drains, widened over the channel to the Metal2 track at x 1.20
-    y_track = t.m2_tracks(WIDTH)[2]
+    # output strap joining both drains, widened over the channel to the next Metal2 track on the right
+    y_track = min(x for x in tracks if x > CENTRE + SD_HALF)
     cell.pin("Y", CENTRE - SD_HALF, n_metal[0], CENTRE + SD_HALF, p_metal[1])
     cell.pin("Y", CENTRE + SD_HALF, channel[0], y_track + VIA_REACH, channel[1])
 

@@ -12,14 +12,16 @@ The cells drawn so far are listed below. Everything else of the first release is
 
 | cell | function | size (um) | area (um2) | kit cell | kit area (um2) | datasheet |
 |---|---|---|---|---|---|---|
-| `corvane_inv_2` | `Y = !A` | 2.40 x 5.46 | 13.10 | `sg13g2_inv_2` | 7.26 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
+| `corvane_inv_2` | `Y = !A` | 1.92 x 5.46 | 10.48 | `sg13g2_inv_2` | 7.26 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
 | `corvane_tap` | ties only | 0.48 x 5.46 | 2.62 | `sg13g2_fill_1` | 1.81 | [corvane_tap](doc/cells/corvane_tap.md) |
 
 Each area is the width times the height of the `SIZE` line in the cell's LEF macro. Ours are read
 from `lef/`, which `make views` copies from the abstracts that `corvane/lef.py` writes under
-`build/lef` (last changed in commit 21b1a45). The kit's come from the kit's own LEF
-(`sg13g2_stdcell.lef`). None of them is a signoff figure. The datasheets set timing, energy and
-leakage beside the kit cell's.
+`build/lef` (`corvane_inv_2` last changed in commit d6c040f, when its sources were butted against
+the ring and it went from five sites to four). The kit's come from the kit's own LEF
+(`sg13g2_stdcell.lef`). The table's areas are not taken from signoff, whose `area_um2` figure
+is given in the section on sign-off. `corvane_inv_2` takes 1.44 times the kit's area, the ratio of
+the two row heights. The datasheets set timing, energy and leakage beside the kit cell's.
 `doc/template.md` gives the row template and the rule behind each value.
 
 ## Building and testing

@@ -66,6 +66,50 @@ judged by the kit's DRC on that cell.
 | `psd.column = 0.18` | pSD edge columns reach 0.18 on each side of the cell edge. | pSD.c1 around the 0.15 half-width of the P+ side segment. |
 | `psd.window_inset = 0.18` | The PMOS pSD window starts 0.18 inside each cell edge. | pSD.d1 (0.03) from the N+ side segment. |
 | `nwell.side = 0.39` | NWell reaches 0.39 past each cell edge. | NW.e (0.24) around the N+ side segment. |
+| `ends.butted = 0.54` | A row end whose outer diffusion is a rail source butted against the side column, from the cell edge to the nearest gate edge. | The source Cont stays Cnt.g1 (NMOS) or Cnt.g2 (PMOS), 0.09, inside the pSD edge at 0.18, and the generator puts the gate Cnt.f (0.11) past the Cont: 0.18 + 0.09 + 0.16 + 0.11. The tie part of the butted Activ is 0.33 wide, against pSD.e (P+) and pSD.f (N+) of 0.30, and the gate is 0.36 from the pSD edge, against pSD.i and pSD.j of 0.30. |
+| `ends.plain = 0.70` | Any other row end (a drain, a node inside a stack, or a source that is not butted). | Act.b (0.21) from the side column, and equally pSD.d (0.18) from the pSD column for N+ Activ and pSD.c (0.18) inside the pSD window for P+ Activ, then Cnt.c (0.07), the Cont and Cnt.f: 0.15 + 0.21 + 0.07 + 0.16 + 0.11. |
+
+The loader checks both ends against each of these rules, and refuses a value one grid step
+below its least.
+
+### Butted ends
+
+Where the outermost diffusion of a row is a source on the rail (the NMOS source on `VSS`, the
+PMOS source on `VDD`), the layout script calls `Cell.butt(row, source_x)` in `corvane/draw.py`.
+It draws Activ from the side column's inner edge to the source, so source and ring form one Activ
+that only the edge of the pSD frame or window splits, which the kit's rules call an abutted tie.
+The helper refuses a source whose gate would lie nearer the cell edge than `ends.butted`. The ring
+keeps its width and stays closed, and the pSD frame and window do not move.
+
+In a butted cell the layout library also deletes the generator's own pSD from every PMOS before
+writing the GDS. That pSD reaches 0.18 past the device Activ, which puts it into the N+ side column
+whenever the PMOS sits near a butted end, and the pSD of a neighbour placed against it then breaks
+pSD.b. The template's PMOS window covers the devices with pSD.c and pSD.i to spare.
+
+A butted end saves 0.16 um against a plain one, so `corvane_inv_2` fits four sites, the width of
+`sg13g2_inv_2`. Its devices are centred at x 0.96, which leaves each source Cont 0.19 inside the
+pSD edge and each end 0.64 from the cell edge to the gate. The drain strap lies on the site edge at
+x 0.96, between two Metal2 tracks, so `Y` is widened over the middle channel to the track at
+x 1.20 and `A`, which is contacted above the left source, to the track at x 0.24. Each widening
+reaches 0.145 past the track, the Metal1 end cap that a Via1 needs there.
+
+Magic's extraction merges the whole P+ ring into the NMOS source next to it, and the N+ ring into
+the PMOS source, so the source area and perimeter of the outer fingers grow (AS 0.2516 to
+1.4876 pm2 and PS 2.16 to 8.48 um on the NMOS, AS 0.3808 to 1.9798 pm2 and PS 2.92 to 10.52 um on
+the PMOS). Source and bulk are one net on each side, so that junction never switches. The wiring
+capacitance from `A` to `Y` fell from 0.477 to 0.432 fF. The table below sets the characterised
+delay of the new cell beside the old one at the middle table point (0.3294 ns, 0.1296 pF), read
+from the Liberty committed at f778250 (five sites) and the Liberty that `make lib` built from the
+four-site layout of d6c040f.
+
+| corner | arc | five sites (ns) | four sites (ns) | ratio |
+|---|---|---:|---:|---:|
+| tt, 1.20 V, 25 C | delay rise | 0.33147 | 0.33137 | 0.9997 |
+| tt, 1.20 V, 25 C | delay fall | 0.30076 | 0.30067 | 0.9997 |
+| ss, 1.08 V, 125 C | delay rise | 0.44510 | 0.44493 | 0.9996 |
+| ss, 1.08 V, 125 C | delay fall | 0.40541 | 0.40526 | 0.9996 |
+
+The input capacitance fell from 6.956 to 6.919 fF at tt and the leakage did not change.
 
 A one-site cell cannot hold two side segments, because they would leave a 0.18 gap (Act.b needs
 0.21). `corvane_tap` therefore fills each ring area with solid tie Activ and a Cont column at
