@@ -48,7 +48,7 @@ latchup: $(GDS) build/latchup/template.rd
 	    cells=$$((cells + 1)); \
 	    klayout -b -r rules/latchup.drc -rd input=build/gds/$$cell.gds -rd report=build/latchup/$$cell.lyrdb \
 	        $$(cat build/latchup/template.rd) && passed=$$((passed + 1)); \
-	done; echo "latchup: $$passed of $$cells cells pass LU1 to LU5"; test $$passed -eq $$cells
+	done; echo "latchup: $$passed of $$cells cells pass LU1 to LU6"; test $$passed -eq $$cells
 
 build/latchup/template.rd: tech/template.toml corvane/template.py | venv
 	mkdir -p build/latchup

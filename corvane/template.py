@@ -17,6 +17,7 @@ RULE = {
     "Cnt.d": 0.07,
     "Cnt.e": 0.14,
     "Gat.d": 0.07,
+    "LU.d": 6.00,
     "M1.a": 0.16,
     "M1.b": 0.18,
     "M1.c1": 0.05,
@@ -344,6 +345,7 @@ def latchup_values(t):
         "psd_window_low": t.psd_window[0],
         "psd_window_high": t.psd_window[1],
         "psd_window_inset": t.psd_window_inset,
+        "ring_reach": RULE["LU.d"],
     }
 
 

@@ -1,4 +1,4 @@
-# Corvane latch-up rules LU1 to LU5
+# Corvane latch-up rules LU1 to LU6
 #
 #   klayout -b -r rules/latchup.drc -rd input=CELL.gds [-rd topcell=NAME] [-rd report=FILE.lyrdb] \
 #       $(python -m corvane.template rd)
@@ -8,7 +8,7 @@
 
 NUMBERS = %w(ring_width n_to_p_min height nwell_bottom nwell_top nwell_side
              psd_band_low psd_band_high psd_column psd_middle_low psd_middle_high
-             psd_window_low psd_window_high psd_window_inset)
+             psd_window_low psd_window_high psd_window_inset ring_reach)
 
 # -rd name=value arrives as the Ruby global $name
 def rd(name)
@@ -84,8 +84,10 @@ vdd_rail = metal1_core.interacting(text.texts("VDD"))
 # Any overlap with the tie and with Metal1 that reaches the other rail, even at a corner point, shorts them.
 p_cont = cont.overlapping(ptap)
 n_cont = cont.overlapping(ntap)
-ptap_tied = ptap.interacting(cont.inside(ptap).inside(vss_rail))
-ntap_tied = ntap.interacting(cont.inside(ntap).inside(vdd_rail))
+p_ties = cont.inside(ptap).inside(vss_rail)
+n_ties = cont.inside(ntap).inside(vdd_rail)
+ptap_tied = ptap.interacting(p_ties)
+ntap_tied = ntap.interacting(n_ties)
 
 # Shrink the tie by 1 nm, so that a ring closed only at a corner point counts as open
 # and tie Activ that meets the ring only at a corner point is not part of it.
@@ -154,11 +156,172 @@ lu4 = {
 # LU5: no GatPoly over ring Activ
 lu5 = { "over ring" => gatpoly & (ptap + ntap) }
 
+# LU6: every point of ring Activ within ring_reach of a rail Cont, along a path inside the ring Activ
+# The kit's LU.d and LU.d1 pass over abutted ties, so the reach is measured here. The tie is cut into
+# convex pieces. A path runs straight inside a piece and passes to the next only at a corner on an
+# edge that both share, so a corner point joint carries nothing, as in LU1. Dijkstra over the corners
+# gives an upper bound of each corner's distance, exact when the shortest path bends and changes
+# piece only at corners, as it does in the template's rings. Every disk of reach lies inside the true
+# circle (360 vertices 1 nm inside it, on the 1 nm grid), so no point beyond ring_reach passes and a
+# point up to about 2 nm inside it can be marked.
+DISK_POINTS = 360
+GRID_STEP = 2000
+
+# flatten and merge a layer, in database units
+def flat(layer)
+  region = RBA::Region::new
+  layer.data.each { |polygon| region.insert(polygon) }
+  region.merged
+end
+
+# draw a disk of radius (database units) around x, y, wholly inside the true circle
+def disk(x, y, radius)
+  r = radius - 1.0
+  points = (0...DISK_POINTS).collect do |k|
+    angle = 2 * Math::PI * k / DISK_POINTS
+    RBA::Point::new(x + (r * Math.cos(angle)).round, y + (r * Math.sin(angle)).round)
+  end
+  RBA::Polygon::new(points)
+end
+
+# index items by bounding box on a coarse grid
+def grid_keys(box)
+  xs = (box.left.div(GRID_STEP)..box.right.div(GRID_STEP)).to_a
+  xs.product((box.bottom.div(GRID_STEP)..box.top.div(GRID_STEP)).to_a)
+end
+
+def grid_index(items)
+  index = Hash.new { |hash, key| hash[key] = [] }
+  items.each { |item, box| grid_keys(box).each { |key| index[key] << item } }
+  index
+end
+
+def grid_near(index, box)
+  grid_keys(box).flat_map { |key| index.fetch(key, []) }.uniq
+end
+
+# measure from a point to a segment and to a polygon
+def segment_distance(point, edge)
+  ax, ay = edge.p1.x, edge.p1.y
+  dx, dy = edge.p2.x - ax, edge.p2.y - ay
+  length = dx * dx + dy * dy
+  t = length == 0 ? 0.0 : (((point.x - ax) * dx + (point.y - ay) * dy).to_f / length).clamp(0.0, 1.0)
+  Math.hypot(point.x - ax - t * dx, point.y - ay - t * dy)
+end
+
+def polygon_distance(point, polygon)
+  return 0.0 if polygon.inside?(point)
+  least = Float::INFINITY
+  polygon.each_edge { |edge| least = [least, segment_distance(point, edge)].min }
+  least
+end
+
+# test whether two pieces share more than a point of their boundaries
+def share_edge?(a, b)
+  edges = []
+  b.each_edge { |edge| edges << edge }
+  found = false
+  a.each_edge { |edge| found ||= edges.any? { |other| edge.coincident?(other) } }
+  found
+end
+
+# return the part of tie that lies farther than reach (database units) from sources along the tie
+def beyond_reach(tie, sources, reach)
+  pieces = []
+  tie.each do |polygon|
+    polygon.decompose_convex(RBA::Polygon::PO_any).each { |piece| pieces << RBA::Polygon::new(piece) }
+  end
+
+  # find the corners on each piece's boundary
+  points = {}
+  pieces.each { |piece| piece.each_point_hull { |point| points[[point.x, point.y]] = point } }
+  points = points.values
+  point_index = grid_index(points.each_with_index.collect { |point, i| [i, RBA::Box::new(point, point)] })
+  held = pieces.collect do |piece|
+    grid_near(point_index, piece.bbox).select { |i| piece.inside?(points[i]) }
+  end
+
+  # make one node per piece and corner, linked to the same corner of pieces that share an edge
+  nodes = []
+  node_of = {}
+  held.each_with_index do |corners, p|
+    corners.each { |i| node_of[[p, i]] = nodes.size; nodes << [p, i] }
+  end
+  holders = Hash.new { |hash, key| hash[key] = [] }
+  nodes.each { |p, i| holders[i] << p }
+  links = Hash.new { |hash, key| hash[key] = [] }
+  holders.each do |i, list|
+    list.combination(2).each do |a, b|
+      next unless share_edge?(pieces[a], pieces[b])
+      links[node_of[[a, i]]] << node_of[[b, i]]
+      links[node_of[[b, i]]] << node_of[[a, i]]
+    end
+  end
+
+  # clip the sources to each piece
+  source_list = []
+  sources.each { |polygon| source_list << polygon }
+  source_index = grid_index(source_list.each_with_index.collect { |polygon, i| [i, polygon.bbox] })
+  clipped = pieces.collect do |piece|
+    near = RBA::Region::new
+    grid_near(source_index, piece.bbox).each { |i| near.insert(source_list[i]) }
+    found = []
+    (near & RBA::Region::new(piece)).each { |polygon| found << polygon }
+    found
+  end
+
+  # start each node at its nearest source in the same piece, then run Dijkstra
+  distance = nodes.collect do |p, i|
+    clipped[p].collect { |polygon| polygon_distance(points[i], polygon) }.min || Float::INFINITY
+  end
+  queue = distance.each_with_index.select { |d, _| d.finite? }.sort
+  done = Array.new(nodes.size, false)
+  until queue.empty?
+    d, node = queue.shift
+    next if done[node]
+    done[node] = true
+    p, i = nodes[node]
+    steps = held[p].collect { |j| [node_of[[p, j]], points[i].distance(points[j])] }
+    steps += links[node].collect { |other| [other, 0.0] }
+    steps.each do |other, length|
+      next if done[other] || d + length >= distance[other]
+      distance[other] = d + length
+      entry = [distance[other], other]
+      queue.insert(queue.bsearch_index { |e| (e <=> entry) >= 0 } || queue.size, entry)
+    end
+  end
+
+  # cover each piece with disks around its corners and with its sources grown by reach
+  grown = disk(0, 0, reach)
+  reached = RBA::Region::new
+  pieces.each_with_index do |piece, p|
+    area = RBA::Region::new
+    held[p].each do |i|
+      left = reach - distance[node_of[[p, i]]]
+      area.insert(disk(points[i].x, points[i].y, left)) if left > 2
+    end
+    clipped[p].each { |polygon| area.insert(polygon.minkowski_sum(grown, false)) }
+    reached += area & RBA::Region::new(piece)
+  end
+  tie - reached
+end
+
+def as_layer(region)
+  polygon_layer.tap { |layer| region.each { |polygon| layer.insert(polygon.to_dtype(dbu)) } }
+end
+
+reach = t["ring_reach"] / dbu
+lu6 = {
+  "P+ ring" => as_layer(beyond_reach(flat(ptap), flat(p_ties), reach)),
+  "N+ ring" => as_layer(beyond_reach(flat(ntap), flat(n_ties), reach)),
+}
+
 rules = [["LU1", lu1, "N+ junctions in a closed P+ ring of #{t['ring_width']} um tied to VSS"],
          ["LU2", lu2, "P+ junctions in NWell in a closed N+ ring of #{t['ring_width']} um tied to VDD"],
          ["LU3", lu3, "N+ and P+ junctions at least #{t['n_to_p_min']} um apart"],
          ["LU4", lu4, "NWell, pSD frame and window at the template's positions"],
-         ["LU5", lu5, "no GatPoly over ring Activ"]]
+         ["LU5", lu5, "no GatPoly over ring Activ"],
+         ["LU6", lu6, "ring Activ within #{t['ring_reach']} um of a rail Cont along the ring"]]
 failed = []
 
 # count and report

@@ -1,4 +1,4 @@
-"""Our latch-up rules (rules/latchup.drc) on cases made from the real corvane_inv_2 and corvane_tap."""
+"""Our latch-up rules (rules/latchup.drc) on edited cells and frame-only cells."""
 
 import os
 import re
@@ -13,13 +13,15 @@ import pytest
 
 from corvane import template
 from tests.cases import latchup_cases as cases
+from tests.cases import latchup_frames as frames
+from tests.cases import plain_inv_2
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "rules" / "latchup.drc"
 GDS = ROOT / "build/gds"
 INV_2 = GDS / "corvane_inv_2.gds"
 TAP = GDS / "corvane_tap.gds"
-RULES = ["LU1", "LU2", "LU3", "LU4", "LU5"]
+RULES = ["LU1", "LU2", "LU3", "LU4", "LU5", "LU6"]
 LINE = re.compile(r"^(LU\d) (pass|FAIL) (\S+): markers (\d+) \(([^)]*)\); ")
 
 
@@ -70,28 +72,37 @@ def need(gds):
         pytest.fail(f"{gds} is missing: run make cells first")
 
 
+@pytest.fixture(scope="session")
+def plain(tmp_path_factory):
+    """plain_inv_2 drawn once, from the device cache that make cells fills."""
+    path = tmp_path_factory.mktemp("plain") / "plain_inv_2.gds"
+    plain_inv_2.build(path)
+    return path
+
+
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    """Every case made and run once, in parallel, each in its own folder."""
-    need(INV_2)
+def results(tmp_path_factory, plain):
+    """Every edited cell and frame made and run once, in parallel, each in its own folder."""
     need(TAP)
+    sources = {"plain_inv_2": plain, "corvane_tap": TAP}
     base = tmp_path_factory.mktemp("latchup")
 
     def one(name):
         folder = base / name
         folder.mkdir()
-        gds = cases.make(name, GDS / f"{cases.source_cell(name)}.gds", folder / f"{name}.gds")
+        if name in frames.FRAMES:
+            gds = frames.make(name, folder / f"{name}.gds")
+        else:
+            gds = cases.make(name, sources[cases.source_cell(name)], folder / f"{name}.gds")
         return name, run_deck(gds, folder)
 
+    names = list(cases.CASES) + list(frames.FRAMES)
+    print(f"running the deck on {len(names)} cells")
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        return dict(pool.map(one, cases.CASES))
+        return dict(pool.map(one, names))
 
 
-@pytest.mark.parametrize("name", list(cases.CASES))
-def test_case(results, name):
-    code, output = results[name]
-    cell = cases.source_cell(name)
-    want = cases.expected(name)
+def check_verdict(code, output, cell, want):
     got = {rule: {part for part, n in parts.items() if n} for rule, parts in counts(output).items()}
     got = {rule: parts for rule, parts in got.items() if parts}
     assert got == want, output
@@ -103,6 +114,18 @@ def test_case(results, name):
         assert f"latchup PASS {cell}" in output
 
 
+@pytest.mark.parametrize("name", list(cases.CASES))
+def test_case(results, name):
+    code, output = results[name]
+    check_verdict(code, output, cases.source_cell(name), cases.expected(name))
+
+
+@pytest.mark.parametrize("name", list(frames.FRAMES))
+def test_frame(results, name):
+    code, output = results[name]
+    check_verdict(code, output, name, frames.expected(name))
+
+
 def test_tap_passes(tmp_path):
     need(TAP)
     code, output = run_deck(TAP, tmp_path)
@@ -110,9 +133,17 @@ def test_tap_passes(tmp_path):
     assert all(sum(parts.values()) == 0 for parts in counts(output).values())
 
 
-def test_real_inv_2_rings_closed(results):
+def test_real_inv_2_passes(tmp_path):
+    need(INV_2)
+    code, output = run_deck(INV_2, tmp_path)
+    assert code == 0, output
+    assert all(sum(parts.values()) == 0 for parts in counts(output).values())
+    assert "latchup PASS corvane_inv_2" in output
+
+
+def test_plain_inv_2_rings_closed(results):
     _, output = results["lu1_real_cell"]
-    assert "rings closed in corvane_inv_2: P+ 1 N+ 1" in output
+    assert "rings closed in plain_inv_2: P+ 1 N+ 1" in output
 
 
 # inputs that must fail
@@ -140,9 +171,8 @@ def test_garbled_gds(tmp_path):
     assert "latchup PASS" not in output
 
 
-def test_truncated_gds(tmp_path):
-    need(INV_2)
-    data = INV_2.read_bytes()
+def test_truncated_gds(tmp_path, plain):
+    data = plain.read_bytes()
     gds = tmp_path / "cut.gds"
     gds.write_bytes(data[: len(data) // 2])
     code, output = run_deck(gds, tmp_path)
@@ -150,39 +180,36 @@ def test_truncated_gds(tmp_path):
     assert "latchup PASS" not in output
 
 
-def orphan_gds(tmp_path):
-    """corvane_inv_2 with a second, empty top cell beside it."""
-    need(INV_2)
-    layout, _ = cases.read(INV_2)
+def orphan_gds(tmp_path, plain):
+    """plain_inv_2 with a second, empty top cell beside it."""
+    layout, _ = cases.read(plain)
     layout.create_cell("stray")
     gds = tmp_path / "two.gds"
     layout.write(str(gds))
     return gds
 
 
-def test_two_top_cells(tmp_path):
-    code, output = run_deck(orphan_gds(tmp_path), tmp_path)
+def test_two_top_cells(tmp_path, plain):
+    code, output = run_deck(orphan_gds(tmp_path, plain), tmp_path)
     assert code != 0
     assert "multiple top cells" in output
 
 
-def test_named_top_cell_beside_an_orphan(tmp_path):
-    options = rd_options() + ["-rd", "topcell=corvane_inv_2"]
-    code, output = run_deck(orphan_gds(tmp_path), tmp_path, options)
+def test_named_top_cell_beside_an_orphan(tmp_path, plain):
+    options = rd_options() + ["-rd", "topcell=plain_inv_2"]
+    code, output = run_deck(orphan_gds(tmp_path, plain), tmp_path, options)
     assert code == 0, output
-    assert "latchup PASS corvane_inv_2" in output
+    assert "latchup PASS plain_inv_2" in output
 
 
-def test_unknown_top_cell(tmp_path):
-    need(INV_2)
-    code, output = run_deck(INV_2, tmp_path, rd_options() + ["-rd", "topcell=no_such_cell"])
+def test_unknown_top_cell(tmp_path, plain):
+    code, output = run_deck(plain, tmp_path, rd_options() + ["-rd", "topcell=no_such_cell"])
     assert code != 0
     assert "latchup PASS" not in output
 
 
-def test_not_a_row_cell(tmp_path):
-    need(INV_2)
-    layout, cell = cases.read(INV_2)
+def test_not_a_row_cell(tmp_path, plain):
+    layout, cell = cases.read(plain)
     shapes = cell.shapes(layout.layer(*cases.BOUNDARY))
     shapes.clear()
     shapes.insert(db.Box(0, 0, cases.WIDTH, 5460 - cases.GRID))
@@ -193,21 +220,23 @@ def test_not_a_row_cell(tmp_path):
     assert "is not a row cell" in output
 
 
-def test_missing_variable(tmp_path):
-    need(INV_2)
+@pytest.mark.parametrize("name", ["ring_width", "ring_reach"])
+def test_missing_variable(tmp_path, plain, name):
     values = template.latchup_values(template.load())
-    del values["ring_width"]
-    code, output = run_deck(INV_2, tmp_path, rd_options(values))
+    del values[name]
+    code, output = run_deck(plain, tmp_path, rd_options(values))
     assert code != 0
-    assert "variable 'ring_width' missing" in output
+    assert f"variable '{name}' missing" in output
+    assert "latchup PASS" not in output
 
 
-def test_garbled_variable(tmp_path):
-    need(INV_2)
-    options = rd_options() + ["-rd", "n_to_p_min=2.6x"]
-    code, output = run_deck(INV_2, tmp_path, options)
+@pytest.mark.parametrize("name, text", [("n_to_p_min", "2.6x"), ("ring_reach", "6.0um")])
+def test_garbled_variable(tmp_path, plain, name, text):
+    options = rd_options() + ["-rd", f"{name}={text}"]
+    code, output = run_deck(plain, tmp_path, options)
     assert code != 0
-    assert "variable 'n_to_p_min' is not a number" in output
+    assert f"variable '{name}' is not a number" in output
+    assert "latchup PASS" not in output
 
 
 # the -rd options the Makefile writes from the template

@@ -1,4 +1,4 @@
-"""Latch-up rule cases made from corvane_inv_2 and corvane_tap.
+"""Latch-up rule cases made from plain_inv_2 and corvane_tap.
 
 CASES maps each case to its edit and to the rule parts that must report markers (none: it must pass).
 """
@@ -6,7 +6,7 @@ CASES maps each case to its edit and to the rule parts that must report markers 
 import klayout.db as db
 
 GRID = 5  # nm, the template's grid
-WIDTH = 2400  # corvane_inv_2 in nm
+WIDTH = 2400  # plain_inv_2 in nm
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -165,14 +165,14 @@ CASES = {
     "lu1_ring_gap": (cut(ACTIV, GAP_X, P_MIDDLE[0], GAP_X + GRID, P_MIDDLE[1]), {"LU1": {"open"}}),
     "lu1_gap_bridged": (both(cut(ACTIV, GAP_X, P_MIDDLE[0], GAP_X + GRID, P_MIDDLE[1]),
                              add(ACTIV, GAP_X - 100, P_MIDDLE[0], GAP_X + 105, P_MIDDLE[1])), {}),
-    "lu1_untied": (keep_conts(0, 0), {"LU1": {"untied"}}),
+    "lu1_untied": (keep_conts(0, 0), {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "lu1_one_tie": (keep_conts(0, 1), {}),
     # LU2
     "lu2_ring_narrow": (cut(ACTIV, 150, N_MIDDLE[0], WIDTH - 150, N_MIDDLE[0] + GRID), {"LU2": {"narrow"}}),
     "lu2_ring_gap": (cut(ACTIV, GAP_X, N_MIDDLE[0], GAP_X + GRID, N_MIDDLE[1]), {"LU2": {"open"}}),
     "lu2_gap_bridged": (both(cut(ACTIV, GAP_X, N_MIDDLE[0], GAP_X + GRID, N_MIDDLE[1]),
                              add(ACTIV, GAP_X - 100, N_MIDDLE[0], GAP_X + 105, N_MIDDLE[1])), {}),
-    "lu2_untied": (keep_conts(5460, 0), {"LU2": {"untied"}}),
+    "lu2_untied": (keep_conts(5460, 0), {"LU2": {"untied"}, "LU6": {"N+ ring"}}),
     "lu2_one_tie": (keep_conts(5460, 1), {}),
     "lu2_psd_across_ring": (add(PSD, GAP_X, N_MIDDLE[0], GAP_X + GRID, N_MIDDLE[1]),
                             {"LU2": {"open"}, "LU3": {"near"}, "LU4": {"psd outside"}}),
@@ -201,24 +201,26 @@ CASES = {
                                 add(PSD, 1970, 1350, 2220, 1650)), {"LU1": {"open"}}),
     "probe_cont_beside_ring": (both(keep_conts_where(lambda b: b.center().y != 0),
                                     add(METAL1, 1070, 100, 1330, 360), add(CONT, 1120, 150, 1280, 310)),
-                               {"LU1": {"untied"}}),
+                               {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "probe_stray_vss_label": (both(keep_conts_where(lambda b: b.center().y != 0),
                                    add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2080, 1680, 2380, 1980),
-                                   label(TEXT, "VSS", 2230, 1830)), {"LU1": {"untied"}}),
+                                   label(TEXT, "VSS", 2230, 1830)), {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "probe_split_rail_labelled": (both(cut(METAL1, 900, -220, 1100, 220), cut(PIN, 900, -220, 1100, 220),
                                        keep_conts_where(lambda b: not (b.center().y == 0 and b.left > 900)),
-                                       label(TEXT, "VSS", 400, 0)), {"LU1": {"untied"}}),
+                                       label(TEXT, "VSS", 400, 0)), {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "probe_split_rail_joined_on_metal2": (both(cut(METAL1, 900, -220, 1100, 220), cut(PIN, 900, -220, 1100, 220),
                                                keep_conts_where(lambda b: not (b.center().y == 0 and b.left > 900)),
                                                add((19, 0), 300, -95, 490, 95), add((19, 0), 1900, -95, 2090, 95),
-                                               add((10, 0), 200, -150, 2190, 150)), {"LU1": {"untied"}}),
+                                               add((10, 0), 200, -150, 2190, 150)),
+                                          {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "probe_p_ring_also_on_vdd": (both(add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2100, 1700, 2360, 5460)),
                                  {"LU1": {"on VDD"}}),
     "probe_p_ring_only_on_vdd": (both(keep_conts_where(lambda b: b.center().y != 0),
                                       add(CONT, 2150, 1750, 2310, 1910), add(METAL1, 2100, 1700, 2360, 5460)),
-                                 {"LU1": {"untied", "on VDD"}}),
+                                 {"LU1": {"untied", "on VDD"}, "LU6": {"P+ ring"}}),
     "probe_rails_shorted": (add(METAL1, 2100, 0, 2360, 5460), {"LU1": {"on VDD"}, "LU2": {"on VSS"}}),
-    "probe_labels_on_pin_layer": (move_labels(PIN), {"LU1": {"untied"}, "LU2": {"untied"}}),
+    "probe_labels_on_pin_layer": (move_labels(PIN),
+                                  {"LU1": {"untied"}, "LU2": {"untied"}, "LU6": {"P+ ring", "N+ ring"}}),
     "probe_rail_half_in_child": (rail_half_in_child, {}),
     # from a probe of the deck: junctions outside the rings or too near
     "probe_p_diode_near_nmos": (both(add(ACTIV, 600, 2970, 1800, 3300), add(CONT, 1120, 3060, 1280, 3220)),
@@ -234,7 +236,8 @@ CASES = {
     "probe_p_stub_on_band": (both(add(ACTIV, 1000, 150, 1300, 260), add(PSD, 930, 150, 1370, 330)), {}),
     "probe_mirrored": (transform_all(db.Trans(db.Trans.M90, WIDTH, 0)), {}),
     "probe_upside_down": (transform_all(db.Trans(db.Trans.M0, 0, 5460)),
-                          {"LU1": {"untied"}, "LU2": {"untied"}, "LU4": {"nwell", "frame open", "psd outside"}}),
+                          {"LU1": {"untied"}, "LU2": {"untied"}, "LU4": {"nwell", "frame open", "psd outside"},
+                           "LU6": {"P+ ring", "N+ ring"}}),
     # Cont only partly on the tie or partly under the rail: one grid step of overlap joins the rails
     "lu1_cont_partly_under_vdd": (both(add(CONT, CONT_X[0], 1750, CONT_X[1], 1910),
                                        add(METAL1, STRAP_X[0], 1910 - GRID, STRAP_X[1], 5460)), {"LU1": {"on VDD"}}),
@@ -254,29 +257,34 @@ CASES = {
     # Metal1 island meeting the strap from the rail only at a corner point, or along one grid step
     "lu1_tie_on_corner_island": (both(keep_conts(0, 0), add(METAL1, 1840, 0, STRAP_X[0], P_MIDDLE[0]),
                                       add(METAL1, STRAP_X[0], P_MIDDLE[0], STRAP_X[1], 1940),
-                                      add(CONT, CONT_X[0], 1730, CONT_X[1], 1890)), {"LU1": {"untied"}}),
+                                      add(CONT, CONT_X[0], 1730, CONT_X[1], 1890)),
+                                 {"LU1": {"untied"}, "LU6": {"P+ ring"}}),
     "lu1_tie_on_edge_island": (both(keep_conts(0, 0), add(METAL1, 1840, 0, STRAP_X[0], P_MIDDLE[0]),
                                     add(METAL1, STRAP_X[0] - GRID, P_MIDDLE[0], STRAP_X[1], 1940),
                                     add(CONT, CONT_X[0], 1730, CONT_X[1], 1890)), {}),
     "lu2_tie_on_corner_island": (both(keep_conts(5460, 0), add(METAL1, 1840, N_MIDDLE[1], STRAP_X[0], 5460),
                                       add(METAL1, STRAP_X[0], 2500, STRAP_X[1], N_MIDDLE[1]),
-                                      add(CONT, CONT_X[0], 2550, CONT_X[1], 2710)), {"LU2": {"untied"}}),
+                                      add(CONT, CONT_X[0], 2550, CONT_X[1], 2710)),
+                                 {"LU2": {"untied"}, "LU6": {"N+ ring"}}),
     # drain or finger drawn with the tie implant
-    "lu1_drain_under_psd": (add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1]), {"LU1": {"island"}}),
-    "lu2_drain_out_of_psd": (both(flatten, cut(PSD, DRAIN_X[0], PMOS[0], DRAIN_X[1], PMOS[1])), {"LU2": {"island"}}),
+    "lu1_drain_under_psd": (add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1]),
+                            {"LU1": {"island"}, "LU6": {"P+ ring"}}),
+    "lu2_drain_out_of_psd": (both(flatten, cut(PSD, DRAIN_X[0], PMOS[0], DRAIN_X[1], PMOS[1])),
+                             {"LU2": {"island"}, "LU6": {"N+ ring"}}),
     "lu2_finger_in_nsd": (both(flatten, cut(PSD, 540, 3560, 1010, 5280), add(NSD, 540, 3560, 1010, 5280)),
                           {"LU2": {"island"}, "LU5": {"over ring"}}),
     "lu1_stub_off_column": (both(add(ACTIV, 150 + GRID, 600, 330, 800), add(PSD, 150, 540, 360, 860)),
-                            {"LU1": {"island"}}),
+                            {"LU1": {"island"}, "LU6": {"P+ ring"}}),
     "lu1_stub_on_column": (both(add(ACTIV, 150, 600, 330, 800), add(PSD, 150, 540, 360, 860)), {}),
     # outer sources butted to the side columns, split only by the pSD frame and window edge at x 180
     "lu1_butted_source": (add(ACTIV, 150, NMOS[0], 540, NMOS[1]), {}),
     "lu2_butted_source": (add(ACTIV, 150, PMOS[0], 540, PMOS[1]), {}),
     "lu1_butted_drain_under_psd": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]),
-                                        add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1])), {"LU1": {"island"}}),
+                                        add(PSD, DRAIN_X[0], NMOS[0], DRAIN_X[1], NMOS[1])),
+                                   {"LU1": {"island"}, "LU6": {"P+ ring"}}),
     # P+ Activ above the butted source, meeting the ring's P+ only at the corner (180, 1220) or along one grid step
     "lu1_butted_corner_island": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]), add(ACTIV, 180, NMOS[1], 400, 1400),
-                                      add(PSD, 180, NMOS[1], 400, 1400)), {"LU1": {"island"}}),
+                                      add(PSD, 180, NMOS[1], 400, 1400)), {"LU1": {"island"}, "LU6": {"P+ ring"}}),
     "lu1_butted_edge_stub": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]), add(ACTIV, 180 - GRID, NMOS[1], 400, 1400),
                                   add(PSD, 180 - GRID, NMOS[1], 400, 1400)), {}),
 }
@@ -287,7 +295,7 @@ ON_TAP = {"tap_cont_partly_on_tie"}
 
 def source_cell(name):
     """The cell that case `name` is made from."""
-    return "corvane_tap" if name in ON_TAP else "corvane_inv_2"
+    return "corvane_tap" if name in ON_TAP else "plain_inv_2"
 
 
 def make(name, source, path):
