@@ -55,7 +55,7 @@ The other targets build or check one part:
 |---|---|
 | `make cells`, `make lef` | GDS and LEF only |
 | `make extract`, `make lib` | extracted netlists, and Liberty at the CI corners from them |
-| `make latchup` | our latch-up rules LU1 to LU5 on every cell GDS |
+| `make latchup` | our latch-up rules LU1 to LU6 on every cell GDS |
 | `make interpolation` | simulates the centre of every table cell and writes `doc/interpolation.md` |
 | `make interpolation-check` | fails when `doc/interpolation.md` no longer matches the netlists, index or characteriser |
 | `make pytest`, `make signoff` | the tests, and `signoff run signoff/corvane.toml` |
@@ -176,6 +176,7 @@ even at a corner point, because a partial Cont still joins them.
 | LU3 | N+ and P+ junctions are at least `n_to_p_min` apart. |
 | LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and other pSD lies only in the PMOS window or the NMOS window. |
 | LU5 | No GatPoly lies over tie Activ. |
+| LU6 | Every point of tie Activ lies within `ring_reach` (6.00 um) of a Cont that ties its ring, along a path inside the tie Activ. |
 
 The deck takes one row cell, whose `prBoundary` runs from the origin to the template height. It
 does not run on a block yet. A ring tied to its rail through Metal2 is reported as untied, because
@@ -183,21 +184,58 @@ the rule asks for a joint on Metal1. LU4 allows pSD anywhere in the NMOS window 
 and does not require the PMOS window, because a PMOS drain left outside pSD is an N+ island under
 LU2 and a gate over N+ Activ fails LU5.
 
-`tests/test_latchup.py` runs the deck on 67 cases in `tests/cases/latchup_cases.py`, made from
-`corvane_inv_2` except for one made from `corvane_tap`. 24 of them sit just past or just inside a
-limit of each rule. 23 came from a probe of the deck as first committed (1b980f9). Run on that
-version, it passed 10 of them that must fail (among them a Cont beside the ring, a stray `VSS`
-label, a P+ ring also tied to `VDD`, an ungated P+ diode near the NMOS, rings joined by Activ and a
-ring closed at a corner point), failed one sound layout (a P+ stub on the side column) and
-reported too few rules on two more. The last 20 cover three classes of fault that a later probe
-found the deck passing: a Cont only partly on the tie or partly under a rail, a tie Cont on Metal1
-that meets the rail only at a corner point, and a drain or finger drawn with the tie implant. They
-include sound butted sources on both rings. Run on the deck of 4cdde1c, 12 of the 13 that must
-fail passed, and the other (a PMOS finger drawn with nSD) failed LU5 alone. The tests also feed
-the deck missing, empty, garbled and cut-short GDS files, a missing and a non-numeric number, an
-unknown top cell and a cell that is not a row cell, all of which must fail. Five `[[fault]]`
-entries in `signoff/corvane.toml` plant one layout fault per rule, and signoff's `faults` check
-requires `make latchup` to catch each.
+LU6 measures how far each ring reaches from its ties. The kit's LU.d and LU.d1 ask for the same 6 um
+of tie Activ beyond a Cont, but they pass over abutted ties, so they never see that a middle ring
+segment, which carries no Cont, is fed only through the side columns. The deck takes the Cont that
+LU1 and LU2 count as ties and finds, for every point of tie Activ, the shortest path inside the tie
+Activ from the nearest edge of such a Cont. A point whose path is longer than exactly 6.00 um is
+marked. The measure never passes a point beyond the limit, and it can mark a point at most about
+2 nm inside it. The deck cuts the tie into convex pieces and runs each path through their corners,
+so a path is exact when it bends and passes between pieces only at such corners, as it does to the
+farthest point of every template ring. Elsewhere a path can come out a little long, never short. A
+path does not pass through a point where two parts of the tie meet only at a corner, as in LU1. Tie
+Activ with no tied Cont, such as an untied ring or an island without one, is marked whole. A cell
+whose rings are tied only through the band Cont can be at most 14 sites wide, and the template guide
+gives the reach of each ring by cell width.
+
+`tests/test_latchup.py` runs the deck on 67 cases in `tests/cases/latchup_cases.py`. One is made
+from `corvane_tap`, and the others from `plain_inv_2` (`tests/cases/plain_inv_2.py`), the 5-site
+inverter as `corvane_inv_2` was drawn before butted sources. The tests draw it once from the device
+cache, so run `make cells` first. 24 of the cases sit just past or just inside a limit of each rule.
+23 came from a probe of the deck as first committed (1b980f9). Run on that version, it passed 10 of
+them that must fail (among them a Cont beside the ring, a stray `VSS` label, a P+ ring also tied to
+`VDD`, an ungated P+ diode near the NMOS, rings joined by Activ and a ring closed at a corner
+point), failed one sound layout (a P+ stub on the side column) and reported too few rules on two
+more. The last 20 cover three classes of fault that a later probe found the deck passing: a Cont
+only partly on the tie or partly under a rail, a tie Cont on Metal1 that meets the rail only at a
+corner point, and a drain or finger drawn with the tie implant. They include sound butted sources on
+both rings. Run on the deck of 4cdde1c, 12 of the 13 that must fail passed, and the other (a PMOS
+finger drawn with nSD) failed LU5 alone. Sixteen of the cases now also fail LU6: every case that
+leaves a ring without a tied Cont, and every island that holds none. The PMOS finger drawn with nSD
+does not, because its source Cont are strapped to `VDD`.
+
+Twelve frame-only cells in `tests/cases/latchup_frames.py`, drawn with `corvane.draw`, test LU6
+on its own. They are listed below with the LU6 parts that must report markers. Every other rule
+must pass on them, except LU4 on the pSD of the two tails.
+
+| cell | drawing | LU6 markers |
+|---|---|---|
+| `frame_14`, `frame_15`, `frame_18`, `frame_19` | plain frame of 14, 15, 18 and 19 sites | none, N+ ring, N+ ring, both rings |
+| `butted_14`, `butted_40` | frame of 14 and 40 sites with an NMOS and a PMOS source butted to each side column | none, both rings |
+| `strapped_cont_15`, `bare_cont_15` | 15-site frame with a Cont on the N+ middle segment at mid-cell, strapped to `VDD` on Metal1 or left bare | none, N+ ring |
+| `p_stub_inside`, `p_stub_beyond` | 14-site frame with a P+ stub from the side column whose far end lies 5.5 nm inside or 4.5 nm beyond the limit | none, P+ ring |
+| `p_tail_edge`, `p_tail_corner` | 14-site frame with P+ Activ beyond the band's end, joined along 5 nm or only at a corner point | none, P+ ring |
+
+Every frame test and every `ring_reach` test was run against deck faults planted by hand and
+failed on at least one of them: the limit set to 1.00, 5.99, 6.01, 7.00 or 14.00 um, disks of 16
+vertices, a path allowed through a corner point, any Cont on the tie taken as a tie, only Cont
+under the rail taken as ties, pieces joined only at their own corners, `ring_reach` not read, and
+LU6 never marking or not printed. The tests also run the deck on the built `corvane_inv_2` and
+`corvane_tap`, which must pass, and feed it missing, empty, garbled and cut-short GDS files,
+missing and non-numeric numbers (`ring_width`, `n_to_p_min` and `ring_reach`), an unknown top
+cell and a cell that is not a row cell, all of which must fail. Five `[[fault]]` entries in
+`signoff/corvane.toml` plant one layout fault for each of LU1 to LU5, and signoff's `faults`
+check requires `make latchup` to catch each. LU6 has no planted fault yet.
 
 ## Releases
 

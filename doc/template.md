@@ -195,3 +195,30 @@ The script takes each finger's W from the height of the template's device row (`
 `devices.pmos`), places the devices with klayout.db and draws the frame, gate bars, Cont, Metal1 wiring
 and the pins through `corvane/draw.py`. Only the top cell holds labels (Metal1 text purpose 8/25
 on a Metal1 pin shape 8/2).
+
+## Ring reach
+
+Our latch-up rule LU6 requires every point of ring Activ to lie within 6.00 um of a Cont that
+ties the ring, measured as the shortest path inside the ring Activ from the nearest edge of the
+Cont. A tie Cont lies wholly on the ring and wholly under its rail, or under Metal1 that is joined
+to the rail. The middle ring segments carry no Cont and are fed only through the side columns, so
+the farthest point of a ring is the far edge of its middle segment at mid-cell. In a cell of N
+sites (width W = 0.48 N), the path to it starts at the corner of the first band Cont, passes the
+inner corner of the ring 0.071 away, runs along the side column and then crosses straight to
+mid-cell:
+
+| ring | path to the farthest point (um) |
+|---|---|
+| N+ | 0.071 + (5.31 - 2.76) + sqrt((W/2 - 0.15)^2 + 0.30^2) |
+| P+ | 0.071 + (1.68 - 0.15) + sqrt((W/2 - 0.15)^2 + 0.30^2) |
+
+| sites | width | N+ ring | P+ ring | LU6 |
+|---|---|---|---|---|
+| 14 | 6.72 | 5.845 | 4.825 | passes |
+| 15 | 7.20 | 6.084 | 5.064 | fails on the N+ ring |
+| 18 | 8.64 | 6.801 | 5.781 | fails on the N+ ring |
+| 19 | 9.12 | 7.041 | 6.021 | fails on both rings |
+
+The widest cell without a ring tie of its own is therefore 14 sites. A wider cell needs a Cont on
+its N+ middle segment strapped to `VDD` on Metal1, and from 19 sites also one on its P+ middle
+segment strapped to `VSS`. Sources butted to the side columns do not change these figures.
