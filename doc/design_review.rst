@@ -199,12 +199,17 @@ in layouts outside the project and ran them through the tests and ``make latchup
        ``global_connect``.
      - Not built yet. signoff ``routed`` on every landing once the block exists (step 5).
    * - R17
-     - LU6's site limits read off the kit's stepped growth were 15 and 19 sites. Measured exactly,
-       the N+ ring is 6.08 um from a Cont at 15 sites and the P+ ring 6.02 um at 19 sites.
+     - Counting the kit's stepped growth of tie Activ (steps of 0.21 um) put the ring-reach limits
+       at 15 and 19 sites. Measured as a path, the N+ ring reaches 6.08 um at 15 sites and the P+
+       ring 6.02 um at 19 sites, so the step count misplaces the limit.
      - minor
-     - LU6 measures a path inside the ring Activ from the Cont edge against exactly 6.00 um. The
-       widest cell without a ring tie is 14 sites.
-     - Not built yet. LU6 cases at 14 and 15 sites come with the butted-tie step.
+     - LU6 in ``rules/latchup.drc`` measures the shortest path inside the ring Activ from the edge
+       of a tied Cont and marks anything beyond exactly 6.00 um. Its disks lie inside the true
+       circle, so it can mark a point up to about 2 nm inside the limit and never passes one
+       beyond it. The widest cell without a ring tie is 14 sites (Row template, section Ring reach).
+     - ``tests/test_latchup.py::test_frame``: plain frames of 14 sites (passes), 15 and 18 sites
+       (N+ ring marked) and 19 sites (both rings marked), and a P+ stub whose far end lies 5.5 nm
+       inside (passes) or 4.5 nm beyond (marked) the limit.
    * - R18
      - Delay, transition and input capacitance do not exist for a cell with no device or no input,
        so comparing every figure of every cell fails or prints zeros.
@@ -214,12 +219,18 @@ in layouts outside the project and ran them through the tests and ``make latchup
      - ``tests/test_datasheet.py::test_tap_has_no_figures`` holds the datasheets to it. ``make
        compare`` is not built yet (step 6).
    * - R19
-     - The kit's LU.d and LU.d1 pass over abutted ties, so a ring segment far from any Cont passes
-       the kit's deck once butted cells exist.
+     - The kit's LU.d and LU.d1 (at most 6 um of tie Activ beyond a Cont) pass over abutted ties.
+       Once sources are butted against the ring, a ring segment far from every Cont passes the
+       kit's deck, in the cell and in a plain neighbour beside it. A 40-site butted frame passed
+       the kit's deck in a probe.
      - serious
-     - Our own rule LU6 bounds the reach of every ring.
-     - Not built yet. LU6 cases and a ``[[fault]]`` that removes a band Cont come with the
-       butted-tie step.
+     - LU6 bounds the reach of every ring in every cell, butted or not, and ``make latchup`` runs it
+       on every cell alone, where no neighbour adds a Cont.
+     - ``tests/test_latchup.py::test_frame`` on a butted frame of 40 sites (both rings marked) and
+       of 14 sites (passes). Two ``[[fault]]`` entries in ``signoff/corvane.toml``:
+       ``lu6_inv_2_fifteen_sites`` (``corvane_inv_2`` drawn 15 sites wide, which LU1 to LU5 pass)
+       and ``lu6_n_band_cont_removed`` (no N+ band Cont), both caught by ``make latchup`` in
+       signoff's ``faults`` check.
    * - R20
      - The five central cells hold no flip-flop, so a first block of an LFSR and a counter cannot
        be built before ``dfrbp_1``.

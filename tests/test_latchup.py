@@ -84,7 +84,8 @@ def plain(tmp_path_factory):
 def results(tmp_path_factory, plain):
     """Every edited cell and frame made and run once, in parallel, each in its own folder."""
     need(TAP)
-    sources = {"plain_inv_2": plain, "corvane_tap": TAP}
+    need(INV_2)
+    sources = {"plain_inv_2": plain, "corvane_tap": TAP, "corvane_inv_2": INV_2}
     base = tmp_path_factory.mktemp("latchup")
 
     def one(name):

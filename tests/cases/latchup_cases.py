@@ -287,15 +287,25 @@ CASES = {
                                       add(PSD, 180, NMOS[1], 400, 1400)), {"LU1": {"island"}, "LU6": {"P+ ring"}}),
     "lu1_butted_edge_stub": (both(add(ACTIV, 150, NMOS[0], 540, NMOS[1]), add(ACTIV, 180 - GRID, NMOS[1], 400, 1400),
                                   add(PSD, 180 - GRID, NMOS[1], 400, 1400)), {}),
+    # corvane_inv_2 as drawn, both sources butted
+    # The generator's PMOS pSD put back (x 120 to 1800 nm) turns 30 nm of each N+ side column into P+.
+    "inv_2_generator_psd_kept": (add(PSD, 120, 3560, 1800, 5280),
+                                 {"LU2": {"narrow"}, "LU3": {"near"}, "LU4": {"psd outside"}}),
+    # A 5 nm cut beside the left column leaves the butting Activ under the pSD column as an untied P+ island.
+    "inv_2_butt_cut": (cut(ACTIV, 150, NMOS[0], 150 + GRID, NMOS[1]), {"LU1": {"island"}, "LU6": {"P+ ring"}}),
+    "inv_2_one_n_band_cont": (keep_conts(5460, 1), {}),
 }
 
 
 ON_TAP = {"tap_cont_partly_on_tie"}
+ON_INV_2 = {"inv_2_generator_psd_kept", "inv_2_butt_cut", "inv_2_one_n_band_cont"}
 
 
 def source_cell(name):
     """The cell that case `name` is made from."""
-    return "corvane_tap" if name in ON_TAP else "plain_inv_2"
+    if name in ON_TAP:
+        return "corvane_tap"
+    return "corvane_inv_2" if name in ON_INV_2 else "plain_inv_2"
 
 
 def make(name, source, path):

@@ -200,9 +200,12 @@ Activ with no tied Cont, such as an untied ring or an island without one, is mar
 whose rings are tied only through the band Cont can be at most 14 sites wide, and the template guide
 gives the reach of each ring by cell width.
 
-`tests/test_latchup.py` runs the deck on 67 cases in `tests/cases/latchup_cases.py`. One is made
-from `corvane_tap`, and the others from `plain_inv_2` (`tests/cases/plain_inv_2.py`), the 5-site
-inverter as `corvane_inv_2` was drawn before butted sources. The tests draw it once from the device
+`tests/test_latchup.py` runs the deck on 70 cases in `tests/cases/latchup_cases.py`. One is made
+from `corvane_tap`, three from `corvane_inv_2` as drawn, and the others from `plain_inv_2`
+(`tests/cases/plain_inv_2.py`), the 5-site inverter as `corvane_inv_2` was drawn before butted
+sources. The three on the butted cell put back the generator's PMOS pSD (LU2, LU3 and LU4 fire),
+cut 5 nm of Activ between a source and its side column (the butting Activ left under the pSD
+column is an untied P+ island, so LU1 and LU6 fire), and keep one N+ band Cont (passes). The tests draw it once from the device
 cache, so run `make cells` first. 24 of the cases sit just past or just inside a limit of each rule.
 23 came from a probe of the deck as first committed (1b980f9). Run on that version, it passed 10 of
 them that must fail (among them a Cont beside the ring, a stray `VSS` label, a P+ ring also tied to
@@ -235,9 +238,11 @@ under the rail taken as ties, pieces joined only at their own corners, `ring_rea
 LU6 never marking or not printed. The tests also run the deck on the built `corvane_inv_2` and
 `corvane_tap`, which must pass, and feed it missing, empty, garbled and cut-short GDS files,
 missing and non-numeric numbers (`ring_width`, `n_to_p_min` and `ring_reach`), an unknown top
-cell and a cell that is not a row cell, all of which must fail. Five `[[fault]]` entries in
-`signoff/corvane.toml` plant one layout fault for each of LU1 to LU5, and signoff's `faults`
-check requires `make latchup` to catch each. LU6 has no planted fault yet.
+cell and a cell that is not a row cell, all of which must fail. Seven `[[fault]]` entries in
+`signoff/corvane.toml` plant layout faults in `corvane_inv_2`, one for each of LU1 to LU5 and two
+for LU6, and signoff's `faults` check requires `make latchup` to catch each. The first LU6 fault
+draws the cell 15 sites wide with its devices in the middle, which every other rule passes. The
+second removes the N+ band Cont, which LU2 reports as well.
 
 ## Releases
 

@@ -263,6 +263,7 @@ mid-cell:
 | 18 | 8.64 | 6.801 | 5.781 | fails on the N+ ring |
 | 19 | 9.12 | 7.041 | 6.021 | fails on both rings |
 
-The widest cell without a ring tie of its own is therefore 14 sites. A wider cell needs a Cont on
-its N+ middle segment strapped to `VDD` on Metal1, and from 19 sites also one on its P+ middle
-segment strapped to `VSS`. Sources butted to the side columns do not change these figures.
+The widest cell without a ring tie of its own is therefore 14 sites. A wider cell carries ring
+ties, internal ring columns of Activ through its device rows that reach along the middle segments
+as the side columns do, so that no two columns stand more than 14 sites apart. Sources butted to
+the side columns do not change these figures.
