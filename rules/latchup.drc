@@ -45,6 +45,8 @@ deep
 activ = input(1, 0)
 gatpoly = input(5, 0)
 cont = input(6, 0)
+nsd = input(7, 0)
+nsd_block = input(7, 21)
 metal1 = input(8, 0)
 psd = input(14, 0)
 nwell = input(31, 0)
@@ -61,11 +63,15 @@ def rect(x1, y1, x2, y2)
   polygon_layer.tap { |l| l.insert(RBA::DBox::new(x1, y1, x2, y2)) }
 end
 
-# classify Activ
-ptap = activ & psd - nwell      # P+ tie: the ring around the NMOS
-ntap = (activ - psd) & nwell    # N+ tie: the ring around the PMOS
-ndiff = activ - psd - nwell     # NMOS source, drain and any other N+ junction in the substrate
-pdiff = activ & psd & nwell     # PMOS source, drain and any other P+ junction in NWell
+# classify Activ as the kit's deck derives NAct and PAct
+# Drawn nSD makes Activ N+ even under pSD, so nSD over a P+ ring narrows or cuts it. Activ under
+# neither implant is N+ unless nSD block covers it.
+n_plus = activ & (nsd + (activ - psd - nsd_block))
+p_plus = activ - n_plus
+ptap = p_plus - nwell           # P+ tie: the ring around the NMOS
+ntap = n_plus & nwell           # N+ tie: the ring around the PMOS
+ndiff = n_plus - nwell          # NMOS source, drain and any other N+ junction in the substrate
+pdiff = p_plus & nwell          # PMOS source, drain and any other P+ junction in NWell
 
 # A rail is Metal1 that carries the rail's label and runs along the whole bottom or top edge.
 # A label on a stray Metal1 island therefore ties nothing.

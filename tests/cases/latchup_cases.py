@@ -11,6 +11,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
+NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 PIN = (8, 2)
 TEXT = (8, 25)
@@ -294,11 +295,23 @@ CASES = {
     # A 5 nm cut beside the left column leaves the butting Activ under the pSD column as an untied P+ island.
     "inv_2_butt_cut": (cut(ACTIV, 150, NMOS[0], 150 + GRID, NMOS[1]), {"LU1": {"island"}, "LU6": {"P+ ring"}}),
     "inv_2_one_n_band_cont": (keep_conts(5460, 1), {}),
+    # nSD makes Activ N+ even under pSD, as in the kit's deck. Band from y -150 to 150, NMOS N+ from x 180 to
+    # 1740 between butted strips that reach the side columns at x 150 and 1770, PMOS drain from x 770 to 1150.
+    "inv_2_nsd_into_band": (add(NSD, 600, 150 - GRID, 1300, 400), {"LU1": {"narrow"}}),
+    "inv_2_nsd_beside_band": (add(NSD, 600, 150, 1300, 400), {}),
+    # nSD around the NMOS rows only, because N+ column Activ above y 1220 would also fail LU3
+    "inv_2_nsd_around_nmos_into_columns": (add(NSD, 150 - GRID, NMOS[0], 1770 + GRID, NMOS[1]), {"LU1": {"narrow"}}),
+    "inv_2_nsd_around_nmos_to_columns": (add(NSD, 150, NMOS[0], 1770, NMOS[1]), {}),
+    "inv_2_nsd_over_n_band": (add(NSD, -150, 5310, 2070, 5610), {}),
+    "inv_2_nsd_over_pmos_drain": (add(NSD, 770, 3860, 1150, 4980), {"LU2": {"island"}, "LU6": {"N+ ring"}}),
+    # nSD block keeps Activ outside pSD from being N+, so the N+ ring's inner edge turns P+
+    "inv_2_nsd_block_into_n_band": (add(NSD_BLOCK, 600, 5310, 1300, 5310 + GRID), {"LU2": {"narrow"}}),
+    "inv_2_nsd_block_below_n_band": (add(NSD_BLOCK, 600, 5060, 1300, 5310), {}),
 }
 
 
 ON_TAP = {"tap_cont_partly_on_tie"}
-ON_INV_2 = {"inv_2_generator_psd_kept", "inv_2_butt_cut", "inv_2_one_n_band_cont"}
+ON_INV_2 = {name for name in CASES if name.startswith("inv_2_")}
 
 
 def source_cell(name):
