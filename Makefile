@@ -9,7 +9,8 @@ EXTRACTED := $(foreach cell,$(CELLS),build/extracted/corvane_$(cell).spice)
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(foreach corner,$(CORNERS),build/lib/corvane_$(corner).lib)
 VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).v)
-CHAR := $(wildcard corvane/char/*.py) corvane/cells.py corvane/lef.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
+DATASHEETS := doc/cells
+CHAR := $(wildcard corvane/char/*.py) corvane/cells.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -83,7 +84,7 @@ views: lef lib
 
 datasheets: | venv
 	$(PYTHON) corvane/verilog.py --typical lib/corvane_tt_1p20V_25C.lib --corner lib/corvane_ss_1p08V_125C.lib $(VERILOG)
-	$(PYTHON) corvane/datasheet.py --out doc/cells $(CELLS)
+	$(PYTHON) corvane/datasheet.py --out $(DATASHEETS) $(CELLS)
 
 pictures: cells | venv
 	$(foreach cell,$(CELLS),$(PYTHON) corvane/picture.py build/gds/corvane_$(cell).gds doc/cells/corvane_$(cell).png;)

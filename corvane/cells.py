@@ -1,10 +1,12 @@
-"""Cell descriptions and macro sizes."""
+"""Cell descriptions, schematic pins and macro sizes."""
 
 import re
 import tomllib
 from pathlib import Path
 
 KEYS = {"kit", "function", "drive"}
+DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLY = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 class CellError(RuntimeError):
@@ -33,6 +35,27 @@ def description(path):
     if drive is not None and (not isinstance(drive, (int, float)) or isinstance(drive, bool) or drive <= 0):
         raise CellError(f"{path}: drive must be a positive number")
     return cell
+
+
+def pin_directions(cdl_path, cell_name):
+    """Ports and their directions from the PININFO line of the hand-written schematic."""
+    path = Path(cdl_path)
+    if not path.is_file():
+        raise CellError(f"{path}: no such schematic")
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell_name)}\s+([^\n]*)\n\*\.PININFO\s+([^\n]*)",
+                      path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CellError(f"{path}: no .SUBCKT {cell_name} with a *.PININFO line")
+    ports = match.group(1).split()
+    directions = {}
+    for item in match.group(2).split():
+        name, _, kind = item.partition(":")
+        if kind not in DIRECTION:
+            raise CellError(f"{path}: unknown pin kind '{item}'")
+        directions[name] = DIRECTION[kind]
+    if sorted(directions) != sorted(ports):
+        raise CellError(f"{path}: PININFO {sorted(directions)} differs from the ports {sorted(ports)}")
+    return ports, directions
 
 
 def macro_size(path, name):

@@ -11,8 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import tables  # noqa: E402
-from corvane.cells import CellError, description, macro_size  # noqa: E402
-from corvane.lef import SUPPLY, LefError, pin_directions  # noqa: E402
+from corvane.cells import SUPPLY, CellError, description, macro_size, pin_directions  # noqa: E402
 from corvane.tables import TablesError  # noqa: E402
 
 NANOSECOND = 1e-9
@@ -192,8 +191,6 @@ def build(name, out, ours=None, kit=None, cells=ROOT / "cells", lef=ROOT / "lef"
 
     # read the cell's own files
     cell = description(toml)
-    if not cdl.is_file():
-        raise DatasheetError(f"{cdl}: no such schematic")
     ports, directions = pin_directions(cdl, full)
     function = cell.get("function", {})
     for output in function:
@@ -289,5 +286,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (CellError, DatasheetError, TablesError, LefError) as err:
+    except (CellError, DatasheetError, TablesError) as err:
         sys.exit(f"datasheet: {err}")

@@ -1,7 +1,6 @@
 """LEF abstracts from cell GDS and the template."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,10 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import template as template_module  # noqa: E402
+from corvane.cells import SUPPLY, CellError, pin_directions  # noqa: E402
 from corvane.draw import LAYERS as LAYER  # noqa: E402
-
-DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-SUPPLY = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 class LefError(RuntimeError):
@@ -31,25 +28,6 @@ def header(source):
 def number(value):
     text = f"{value:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
-
-
-def pin_directions(cdl_path, cell_name):
-    """Pin directions from the PININFO line of the hand-written schematic."""
-    text = Path(cdl_path).read_text()
-    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell_name)}\s+([^\n]*)\n\*\.PININFO\s+([^\n]*)",
-                      text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise LefError(f"{cdl_path}: no .SUBCKT {cell_name} with a *.PININFO line")
-    ports = match.group(1).split()
-    directions = {}
-    for item in match.group(2).split():
-        name, _, kind = item.partition(":")
-        if kind not in DIRECTION:
-            raise LefError(f"{cdl_path}: unknown pin kind '{item}'")
-        directions[name] = DIRECTION[kind]
-    if sorted(directions) != sorted(ports):
-        raise LefError(f"{cdl_path}: PININFO {sorted(directions)} differs from the ports {sorted(ports)}")
-    return ports, directions
 
 
 def region(layout, cell, name):
@@ -191,5 +169,5 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (LefError, template_module.TemplateError) as err:
+    except (CellError, LefError, template_module.TemplateError) as err:
         sys.exit(f"lef: {err}")

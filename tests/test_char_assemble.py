@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from corvane.char import __main__ as char
+from corvane.char import characterise as char
 from corvane.char import jobs, logic
 
 CORNER = jobs.Corner("tt_1p20V_25C", "tt", 1.2, 25.0)

@@ -1,13 +1,17 @@
 """Characteriser runs against hand calculations, and failed runs."""
 
 import math
+import re
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
-from corvane.char import __main__ as char
+from corvane.char import __main__ as command
+from corvane.char import characterise as char
 from corvane.char import jobs, logic, measure, spice
 
 CASES = ROOT / "tests" / "cases"
@@ -88,19 +92,32 @@ def test_failed_ngspice_run_writes_no_liberty(tmp_path):
     stale = out / "corvane_tt_1p20V_25C.lib"
     stale.write_text("old\n")
     with pytest.raises(spice.SpiceError):
-        char.main(["--corner", "tt_1p20V_25C", "--extracted", str(extracted), "--lef", str(ROOT / "lef"),
-                   "--work", str(tmp_path / "work"), "--out", str(out), "--jobs", "2",
-                   "--corners-file", str(ROOT / "signoff" / "corvane_corners.limits.toml"), "inv_2"])
+        command.main(["--corner", "tt_1p20V_25C", "--extracted", str(extracted), "--lef", str(ROOT / "lef"),
+                      "--work", str(tmp_path / "work"), "--out", str(out), "--jobs", "2",
+                      "--corners-file", str(ROOT / "signoff" / "corvane_corners.limits.toml"), "inv_2"])
     assert not stale.exists()
 
 
 def test_missing_netlist_fails(tmp_path):
     print("characterising with no extracted netlist")
-    with pytest.raises(spice.SpiceError):
-        char.main(["--corner", "tt_1p20V_25C", "--extracted", str(tmp_path), "--lef", str(ROOT / "lef"),
-                   "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--jobs", "1",
-                   "--corners-file", str(ROOT / "signoff" / "corvane_corners.limits.toml"), "inv_2"])
+    netlist = re.escape(str(tmp_path / "corvane_inv_2.spice"))
+    with pytest.raises(spice.SpiceError, match=rf"^{netlist}: no extracted netlist; run signoff extract first$"):
+        command.main(["--corner", "tt_1p20V_25C", "--extracted", str(tmp_path), "--lef", str(ROOT / "lef"),
+                      "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--jobs", "1",
+                      "--corners-file", str(ROOT / "signoff" / "corvane_corners.limits.toml"), "inv_2"])
     assert not (tmp_path / "lib" / "corvane_tt_1p20V_25C.lib").exists()
+
+
+def test_missing_netlist_ends_the_command_with_its_message(tmp_path):
+    print("python -m corvane.char with no extracted netlist")
+    result = subprocess.run([sys.executable, "-m", "corvane.char", "--corner", "tt_1p20V_25C", "--extracted",
+                             str(tmp_path), "--lef", str(ROOT / "lef"), "--work", str(tmp_path / "work"),
+                             "--out", str(tmp_path / "lib"), "--jobs", "1", "inv_2"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert result.stderr == f"char: {tmp_path / 'corvane_inv_2.spice'}: no extracted netlist; " \
+                            "run signoff extract first\n"
 
 
 def test_unknown_corner_fails(tmp_path):

@@ -2,14 +2,18 @@
 
 import itertools
 import math
+import re
 import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from conftest import ROOT
 from corvane import tables
-from corvane.char import __main__ as char
+from corvane.char import __main__ as command
+from corvane.char import characterise as char
 from corvane.char import index, interpolation, jobs, liberty, logic, measure, spice
 from corvane.char.interpolation import InterpolationError, Place, Worst
 from corvane.tables import Table, TablesError
@@ -484,3 +488,115 @@ def test_inv_2_between_grid_points_at_light_load(corner_name, tmp_path):
             ratio = tables.at(table, slew, load) / simulated[at, at]
             print(f"{corner_name} {kind} at {slew / NANO:.4g} ns, {load / FEMTO:.3g} fF: table / ngspice {ratio:.4f}")
             assert ratio == pytest.approx(1.0, rel=0, abs=LIMIT)
+
+
+# Verdicts read in order
+
+@pytest.mark.parametrize("share, error, said", [
+    (0.03, 10e-12, "within"),
+    (0.10, 3e-12, "OVER"),
+], ids=["3 % and +10 ps", "10 % and +3 ps"])
+def test_check_reads_share_and_error_in_order(measured, share, error, said):
+    # each row meets one figure of the bar and misses the other, so swapped figures give the other verdict
+    figures = four_tables()
+    where, _ = figures[0]
+    simulated = error / share
+    figures[0] = (where, Worst(min(share / LIMIT, error / 2e-12), share, error, 0.2e-9, 20e-15, simulated + error,
+                               simulated))
+    measured["report"].write_text(interpolation.report(figures, measured["digest"], "make interpolation"))
+    row = next(line for line in measured["report"].read_text().splitlines() if "| cell_rise |" in line)
+    print(f"report row: {row}")
+    assert row.endswith(f"| {100 * share:.2f} | {error / PICO:+.2f} | 0.2 | 20 | {said} |")
+    assert checked(measured) == ([], [])
+    cell, _ = char.describe("inv_2", measured["extracted"], ROOT / "lef")
+    expected = interpolation.expected([cell], char.corners(CORNERS_FILE, ["tt_1p20V_25C"]))
+    found = interpolation.check(measured["report"], measured["digest"], measured["pending"], expected)
+    assert found == (4, ["corvane_inv_2"] if said == "OVER" else [])
+
+
+# Report written by make interpolation
+
+def measure_arguments(tmp_path, extracted):
+    return ["--corner", "tt_1p20V_25C", "--corners-file", str(CORNERS_FILE), "--extracted", str(extracted),
+            "--lef", str(ROOT / "lef"), "--work", str(tmp_path / "centres"), "--jobs", "2"]
+
+
+def test_measure_writes_a_report_that_check_accepts(tmp_path, small_index):
+    print("characterising the switch inverter as corvane_inv_2 on a 3 by 2 grid, then measuring its centres")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(CASES / "interpolation_switch_inv_2.spice", extracted / "corvane_inv_2.spice")
+    command.main(["--corner", "tt_1p20V_25C", "--corners-file", str(CORNERS_FILE), "--extracted", str(extracted),
+                  "--lef", str(ROOT / "lef"), "--work", str(tmp_path / "char"), "--out", str(tmp_path / "lib"),
+                  "--jobs", "2", "inv_2"])
+
+    # measure and write the report
+    report = tmp_path / "interpolation.md"
+    figures, over = interpolation.main([*measure_arguments(tmp_path, extracted), "--lib", str(tmp_path / "lib"),
+                                        "--report", str(report), "inv_2"])
+    assert over == []
+    rows = [line for line in report.read_text().splitlines() if line.startswith("| `")]
+    assert len(rows) == len(figures) == len(KINDS)
+
+    # compare each row with its figures, and both with ln 2 RC and ln 4 RC of 5 kohm and the centre's 40 fF
+    for row, (where, figure), kind in zip(rows, figures, KINDS):
+        print(f"  {row}")
+        assert where.kind == kind
+        words = [word.strip() for word in row.strip("|").split("|")]
+        assert words[:4] == ["`corvane_inv_2`", "tt_1p20V_25C", "A to Y", kind]
+        share, picoseconds, slew, load = (float(word) for word in words[4:8])
+        hand = (math.log(4) if kind.endswith("transition") else math.log(2)) * 5e3 * 40e-15 / PICO
+        assert figure.table / PICO == pytest.approx(hand, rel=0, abs=0.01 * hand)
+        assert figure.simulated / PICO == pytest.approx(hand, rel=0, abs=0.01 * hand)
+        assert share == pytest.approx(100 * figure.share, rel=0, abs=0.005)
+        assert share < 1.0
+        assert picoseconds == pytest.approx(figure.seconds / PICO, rel=0, abs=0.005)
+        assert abs(picoseconds) < 0.01 * hand
+        assert slew in (pytest.approx(0.06, rel=0, abs=1e-9), pytest.approx(0.14, rel=0, abs=1e-9))
+        assert slew == pytest.approx(figure.slew / NANO, rel=0, abs=1e-9)
+        assert load == pytest.approx(40.0, rel=0, abs=1e-9)
+        assert words[8] == "within"
+
+    # check the report just written
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    assert interpolation.main([*measure_arguments(tmp_path, extracted), "--check", str(report),
+                               "--pending", str(pending), "inv_2"]) == ([], [])
+
+
+# Missing netlists and missing tables
+
+@pytest.mark.parametrize("checking", [False, True], ids=["make interpolation", "make interpolation-check"])
+def test_missing_netlist_fails_the_measure(tmp_path, checking):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    print(f"{'checking' if checking else 'measuring'} inv_2 with no netlist in {extracted}")
+    report = tmp_path / "report.md"
+    last = ["--check", str(ROOT / "doc" / "interpolation.md")] if checking else ["--report", str(report)]
+    netlist = re.escape(str(extracted / "corvane_inv_2.spice"))
+    with pytest.raises(InterpolationError, match=rf"^{netlist}: no extracted netlist; run make extract first$"):
+        interpolation.main([*measure_arguments(tmp_path, extracted), "--lib", str(ROOT / "lib"), *last, "inv_2"])
+    assert not report.exists()
+
+
+def test_missing_netlist_ends_the_command_with_its_message(tmp_path):
+    print("python -m corvane.char.interpolation --check with no extracted netlist")
+    result = subprocess.run([sys.executable, "-m", "corvane.char.interpolation",
+                             *measure_arguments(tmp_path, tmp_path), "--check", "doc/interpolation.md", "inv_2"],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode == 1
+    assert result.stderr == f"interpolation: {tmp_path / 'corvane_inv_2.spice'}: no extracted netlist; " \
+                            "run make extract first\n"
+
+
+def test_cells_without_tables_write_no_report(tmp_path):
+    print("measuring the tap alone, which has no delay or transition table")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(CASES / "interpolation_tap.spice", extracted / "corvane_tap.spice")
+    report = tmp_path / "report.md"
+    with pytest.raises(InterpolationError, match="no delay or transition table in tap"):
+        interpolation.main([*measure_arguments(tmp_path, extracted), "--lib", str(ROOT / "lib"),
+                            "--report", str(report), "tap"])
+    assert not report.exists()

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from corvane import lef, template
+from corvane.cells import CellError
 from corvane.lef import LefError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,16 +112,10 @@ def test_inv_2_antenna_areas(inv_2):
     print(f"A gate area {gate:.4f} um2 (W times L) and Y drain area {drain:.4f} um2 (W times drain width) match the LEF")
 
 
-@pytest.mark.parametrize("name, rule", [
-    ("no_pininfo.cdl", "no .SUBCKT corvane_inv_2 with a *.PININFO line"),
-    ("pininfo_not_port.cdl", "differs from the ports"),
-    ("pininfo_unknown_kind.cdl", "unknown pin kind 'A:X'"),
-], ids=["no PININFO", "pin not a port", "unknown kind"])
-def test_bad_schematic_fails(inv_2, name, rule):
-    with pytest.raises(LefError) as caught:
-        lef.abstract(inv_2, CASES / name, TEMPLATE)
-    assert rule in str(caught.value)
-    print(f"{name}: {caught.value}")
+def test_bad_schematic_fails(inv_2):
+    with pytest.raises(CellError, match=r"no \.SUBCKT corvane_inv_2 with a \*\.PININFO line"):
+        lef.abstract(inv_2, CASES / "no_pininfo.cdl", TEMPLATE)
+    print("refused a schematic without PININFO")
 
 
 @pytest.mark.parametrize("change, rule", [

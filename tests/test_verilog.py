@@ -246,3 +246,39 @@ def test_missing_description_fails(tmp_path):
     assert result.returncode == 1 and "no cell description" in result.stderr
     assert path.read_text() == (CASES / "verilog_inv_2.v").read_text()
     print("refused a model without its cell description")
+
+
+def test_datasheets_recipe_states_typical_delays(tmp_path):
+    model = copy(ROOT / "cells" / "inv_2" / "corvane_inv_2.v", tmp_path)
+    text, count = re.subn(r"\(A => Y\) = \([^)]*\);", "(A => Y) = (9.999, 9.999);", model.read_text())
+    assert count == 1
+    model.write_text(text)
+    sheets = tmp_path / "sheets"
+    sheets.mkdir()
+    shutil.copy(ROOT / "doc" / "cells" / "corvane_inv_2.png", sheets)
+    print(f"make datasheets into {tmp_path}")
+    result = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "datasheets", f"VERILOG={model}",
+                             "CELLS=inv_2", f"DATASHEETS={sheets}"], capture_output=True, text=True)
+    print(result.stdout.strip(), result.stderr.strip())
+    assert result.returncode == 0
+    assert (sheets / "corvane_inv_2.md").is_file()
+
+    # read the delays that the recipe wrote
+    found = re.findall(r"^    \(A => Y\) = \((\d+\.\d+), (\d+\.\d+)\);$", model.read_text(), re.MULTILINE)
+    assert len(found) == 1
+    written = [float(value) for value in found[0]]
+
+    # compare them with each corner's tables at 0.3294 ns and 0.1296 pF
+    stated = {}
+    for corner in ("tt_1p20V_25C", "ss_1p08V_125C"):
+        library = tables.read(ROOT / "lib" / f"corvane_{corner}.lib")
+        stated[corner] = []
+        for kind in ("cell_rise", "cell_fall"):
+            table, (slew, load) = tables.stated(library, "corvane_inv_2", "Y", "A", kind, 2)
+            assert (slew, load) == (pytest.approx(0.3294, rel=0, abs=1e-9), pytest.approx(0.1296, rel=0, abs=1e-9))
+            stated[corner].append(tables.at(table, slew, load) * tables.units(library)["time"] / 1e-9)
+        print(f"{corner}: rise {stated[corner][0]:.4f} ns, fall {stated[corner][1]:.4f} ns")
+    print(f"written: rise {written[0]:.3f} ns, fall {written[1]:.3f} ns")
+    for value, typical, slow in zip(written, stated["tt_1p20V_25C"], stated["ss_1p08V_125C"]):
+        assert value / 1e-3 == pytest.approx(typical / 1e-3, rel=0, abs=1.0)
+        assert abs(value - slow) / 1e-3 > 1.0

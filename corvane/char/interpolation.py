@@ -12,10 +12,8 @@ from typing import NamedTuple
 import numpy as np
 
 from corvane import tables
-from corvane.cells import CellError
-from corvane.char import __main__ as char
-from corvane.char import index, jobs, logic, measure, spice
-from corvane.lef import LefError
+from corvane.char import characterise as char
+from corvane.char import index, jobs, logic
 from corvane.tables import TablesError
 
 # the arcs bar of the specification: a delay or slew within 5 % or 2 ps of ngspice
@@ -23,7 +21,7 @@ LIMIT_SHARE = 0.05
 LIMIT_SECONDS = 2e-12
 KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ("corvane/char/*.py", "corvane/tables.py", "corvane/cells.py", "corvane/lef.py")
+SOURCES = ("corvane/char/*.py", "corvane/tables.py", "corvane/cells.py")
 FINGERPRINT = re.compile(r"^Fingerprint: `sha256:([0-9a-f]{64})`$", re.MULTILINE)
 HEADER = ("| cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |",
           "|---|---|---|---|---:|---:|---:|---:|---|")
@@ -317,7 +315,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         _, over = main()
-    except (CellError, char.CharError, InterpolationError, LefError, TablesError, logic.LogicError,
-            measure.MeasureError, spice.SpiceError) as error:
+    except (*char.ERRORS, InterpolationError, TablesError) as error:
         sys.exit(f"interpolation: {error}")
     sys.exit(1 if over else 0)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from corvane.char import logic, measure, spice
+from corvane.char import bounds, logic, measure, spice
 
 RAMP_START = 10e-12
 UNIT_OHMS = 6000.0  # pessimistic output resistance of a drive-1 cell, only to size the settle time
@@ -69,6 +69,10 @@ class TableJob:
     slews: tuple  # seconds, 20 to 80 %
     loads: tuple  # farads
     ramp_share: float = 0.6  # share of the swing between the slew thresholds
+
+    def __post_init__(self):
+        # refuse a wrong slew or load before any run, because one absurd load once grew ngspice to 12 GB
+        bounds.check(self)
 
     @property
     def stem(self):

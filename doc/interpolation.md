@@ -3,7 +3,7 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:f35f1710b608ba693d4c8f821dfa77e190c000ff6fb5531fd2c3a515d7b9a786`
+Fingerprint: `sha256:26d0df5dfc2d7d6b2016a5f82cabc0e23f5895c318512495ba1beab6268b4e39`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
