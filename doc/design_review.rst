@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-This table follows each finding of the plan's design review (R1 to R13), the findings of its
-review after the first landing (R14 to R22) and four later cases (S1 to S4) through to the fix and
-to the test or run that covers it. Where the cover is not built
-yet, the row names the step of the plan's order of work (Corvane architecture, Order of work)
-that will build it.
+Each finding of the plan's design review (R1 to R13), of its reviews after the first landing
+(R14 to R22) and after the butted-tie landing (R24 and R25), and four later cases (S1 to S4) are
+followed here to the fix and to the test or run that covers them. Where the cover is not built
+yet, the row names the step of the plan's order of work (Corvane architecture, Order of work) that
+will build it. R23 and R26 to R33 belong to work not started yet (the central block, the flip-flop,
+the line driver and the path measure) and are entered with it.
 
 S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the
 project's own ``README.md`` and ``doc/linedrv.md``. S3 and S4 came from probes of the
@@ -118,13 +119,12 @@ in layouts outside the project and ran them through the tests and ``make latchup
      - The whole CI run is held to about 100 CPU minutes, with a budget for each stage.
        Characterisation runs one ngspice process per arc with an ``alter`` loop and finds 4 by 4
        constraint tables by bisection with a fixed step count. Every fault has a cheap build.
-     - ``doc/ci-time.md`` holds the wall and CPU time of each stage, with a 2-core run under
-       ``taskset``. Its figures come from two runs of ``.ci/run`` on commit 1adb6a8 (314 tests)
-       and do not cover the commits after it. Every landing measures again on its own last commit
-       and replaces them. ``corvane/char`` runs one ngspice process for each arc table and side
-       state (49 transients in an ``alter`` loop) and one for each cell's leakage. Its CPU time for
-       each cell and corner is in the same file. Constraint tables do not exist yet, because no
-       sequential cell is drawn.
+     - ``doc/ci-time.md`` holds the wall and CPU time of each stage of the latest landing, from
+       two runs of ``.ci/run`` on its last commit (all cores, and 2 cores under ``taskset``), and
+       one line for each earlier landing. ``corvane/char`` runs one ngspice process for each arc
+       table and side state (121 transients in an ``alter`` loop) and one for each cell's
+       leakage. Its CPU time for each cell and corner is in ``doc/characterisation.md`` (section
+       Cost). Constraint tables do not exist yet, because no sequential cell is drawn.
    * - R9
      - Some steps (the seven first-release cells in one issue, the whole driver study in another)
        were far larger than one three-hour issue.
@@ -253,7 +253,7 @@ in layouts outside the project and ran them through the tests and ``make latchup
        fingerprint or an unlisted miss.
      - ``make interpolation`` (worst 2.60 %, at ss, on ``inv_2``), ``make interpolation-check`` in
        ``make test``, ``tests/test_interpolation.py`` and ``tests/test_char_index.py``, and the
-       projection in ``doc/ci-time.md``.
+       projection in ``doc/characterisation.md`` (section Cost).
    * - R22
      - Datasheets and ``specify`` delays took the fourth load of each table. On an 11-point index
        that is 8.04 fF for ``inv_2``, so its rise delay would have been stated as 0.096 ns
@@ -265,6 +265,42 @@ in layouts outside the project and ran them through the tests and ``make latchup
      - ``tests/test_tables.py``, ``tests/test_verilog.py`` and ``tests/test_datasheet.py``, on
        ``tests/cases/tables_dense_case.lib`` (an 11 by 11 index with 0.1296 pF at the eighth load)
        and on indices without the slew or the load, which must fail.
+   * - R24
+     - In the kit's deck, Activ under drawn nSD is N+ even where pSD covers it (``NAct`` in the
+       maximal deck). nSD over part of a P+ ring, over the band or drawn around the NMOS so that it
+       reaches past a butted strip into the side column, narrows or breaks the ring. The latch-up
+       deck never read nSD and still saw a whole ring. signoff's ``drc`` and ``lvs`` passed a
+       copy of the project with the fault ``lu1_nsd_over_p_ring`` applied (``signoff run
+       signoff/corvane.toml --only drc,lvs``).
+     - serious
+     - ``rules/latchup.drc`` classes Activ as the kit's deck does before any rule runs: Activ under
+       nSD, or under neither pSD nor nSD block, is N+, and the rest is P+. Every rule then sees the
+       narrowed ring. A ring joined to a signal net (a butted drain strapped to its output, a ring
+       Cont under an input strap) needs no rule of ours, because signoff's ``lvs`` reports the
+       signal shorted to the substrate's net. That was seen on four layouts in a probe outside the
+       project and was not run here.
+     - Eight cases on ``corvane_inv_2`` in ``tests/test_latchup.py``: nSD 5 nm into the P+ band
+       and up to its edge, nSD over the NMOS rows 5 nm into both side columns and up to their
+       edges, nSD over the N+ band and over a PMOS drain, and nSD block 5 nm into the N+ band and
+       up to it. The four that must fail passed the deck of eee909e. The fault
+       ``lu1_nsd_over_p_ring`` of ``signoff/corvane.toml`` (nSD drawn 0.07 um around the NMOS
+       Activ) is caught by ``make latchup`` in signoff's ``faults`` check.
+   * - R25
+     - A load scaled by 1e12 by mistake made a test simulate 2e10 F, and one ngspice process grew to
+       12 GB before it was stopped. A guard that took its bound from the index would pass a wrong
+       exponent in the index itself (``HEAVIEST = 0.3e12`` gives loads up to 6e11 F).
+     - serious
+     - ``corvane/char/bounds.py`` holds fixed bounds, written apart from the index: slews from
+       0.0186 to 2.5074 ns (the kit's range) and loads above 0 and at most 2.4 pF (0.3 pF at
+       drive 8). Every ``TableJob`` is checked when it is made, so the characteriser and the
+       interpolation measure refuse a wrong value before any deck is written, and both commands
+       end with a message that names the job, the value and the bound.
+     - ``tests/test_char_bounds.py``: a slew 1 % past either end, a load 1 % above 2.4 pF and a
+       zero and a negative load, each refused with ngspice never called, values on each bound
+       accepted, and ``index.HEAVIEST = 0.3e12`` refused by ``plan``, by the characteriser's
+       command and by the measure. The faults ``char_bounds_unchecked`` and
+       ``char_load_bound_from_index`` of ``signoff/corvane.toml`` are caught by these tests in
+       signoff's ``faults`` check.
    * - S1
      - A release could ship with the five corners that CI does not run (the three at -40 C,
        ``ff_1p32V_125C`` and ``tt_1p20V_125C``) stale or never signed off. ``make corners`` runs
