@@ -1,10 +1,11 @@
 # Corvane library build
 
 PYTHON := .venv/bin/python
-CELLS := inv_2 tap
+CELLS := inv_2 buf_8 a21oi_1 tiehi tielo tap
+TIES := tiehi tielo
 GDS := $(foreach cell,$(CELLS),build/gds/corvane_$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/corvane_$(cell).lef) build/lef/corvane_site.lef
-LIBRARY := corvane/__init__.py corvane/template.py corvane/devices.py corvane/draw.py tech/template.toml
+LIBRARY := corvane/__init__.py corvane/template.py corvane/devices.py corvane/draw.py corvane/tie_layout.py tech/template.toml
 EXTRACTED := $(foreach cell,$(CELLS),build/extracted/corvane_$(cell).spice)
 CORNERS := tt_1p20V_25C ss_1p08V_125C
 LIB := $(foreach corner,$(CORNERS),build/lib/corvane_$(corner).lib)
@@ -16,7 +17,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
-.PHONY: all venv cells lef latchup extract lib interpolation interpolation-check views datasheets pictures test pytest signoff pending clean
+.PHONY: all venv cells lef latchup extract lib interpolation interpolation-check ties ties-check views datasheets pictures test pytest signoff pending clean
 
 # Every view of every drawn cell under build/: GDS, LEF, extracted netlists and Liberty at the CI corners
 all: cells lef extract lib
@@ -76,6 +77,14 @@ interpolation: $(LIB) | venv
 interpolation-check: $(EXTRACTED) $(LEF) | venv
 	$(PYTHON) -m corvane.char.interpolation $(foreach corner,$(CORNERS),--corner $(corner)) --check doc/interpolation.md $(CELLS)
 
+# Measure the tie cells' output resistance at the CI corners, by a DC bench and an AC simulation that must agree
+ties: $(EXTRACTED) | venv
+	$(PYTHON) -m corvane.char.tie_drive $(foreach corner,$(CORNERS),--corner $(corner)) --report doc/cells/tie_drive.toml $(TIES)
+
+# Fail when the committed tie drive report no longer matches the netlists
+ties-check: $(EXTRACTED) | venv
+	$(PYTHON) -m corvane.char.tie_drive $(foreach corner,$(CORNERS),--corner $(corner)) --check doc/cells/tie_drive.toml $(TIES)
+
 # Copy the built LEF and Liberty for a commit, then regenerate specify delays and datasheets from them
 views: lef lib
 	cp build/lef/*.lef lef/
@@ -96,6 +105,7 @@ test: | venv
 	time $(MAKE) --no-print-directory extract
 	time $(MAKE) --no-print-directory lib
 	time $(MAKE) --no-print-directory interpolation-check
+	time $(MAKE) --no-print-directory ties-check
 	time $(MAKE) --no-print-directory pytest
 	time $(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

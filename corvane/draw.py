@@ -27,6 +27,8 @@ CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07
 M1_END = 0.05
 POLY_ENCLOSURE = 0.07
+GATE_LENGTH = 0.13
+GATE_END = 0.18  # Gat.c, GatPoly past Activ
 
 
 class DrawError(RuntimeError):
@@ -83,6 +85,42 @@ class Cell:
         """GatPoly bar with one Cont; the caller draws the Metal1 over it."""
         self.box("GatPoly", *poly_box)
         self.cont(x, y)
+
+    # transistors drawn on the row
+
+    def activ(self, row, x1, x2):
+        """Device Activ across the template's row from x1 to x2."""
+        low, high = self._row(row)
+        self.box("Activ", x1, low, x2, high)
+
+    def gate(self, row, x, low=None, high=None):
+        """One GatPoly finger centred on x, from the end cap below the row to the end cap above it."""
+        row_low, row_high = self._row(row)
+        half = GATE_LENGTH / 2
+        self.box("GatPoly", x - half, row_low - GATE_END if low is None else low,
+                 x + half, row_high + GATE_END if high is None else high)
+
+    def contacts(self, x, y1, y2):
+        """A column of Cont centred on x, as many as fit between y1 and y2 at the least pitch."""
+        pitch = CONT + CONT_SPACE
+        count = int((y2 - y1 - CONT) / pitch + 1e-6) + 1
+        if y2 - y1 < CONT - 1e-6:
+            raise DrawError(f"{self.name}: no room for a Cont between y {y1} and {y2}")
+        grid = self.template.grid
+        centre = (y1 + y2) / 2
+        for at in range(count):
+            y = round((centre + (at - (count - 1) / 2) * pitch) / grid) * grid
+            self.cont(x, round(y, 3))
+
+    def metal_span(self, row):
+        """Source and drain Metal1 of a full contact column, as Magic's generator draws it."""
+        low, high = self._row(row)
+        return (low + template_module.SD_METAL_INSET, high - template_module.SD_METAL_INSET)
+
+    def _row(self, row):
+        if row not in ("nmos", "pmos"):
+            raise DrawError(f"{self.name}: no device row '{row}'")
+        return getattr(self.template, row)
 
     # devices
 

@@ -140,7 +140,23 @@ def table(library, cell_name, output, related_pin, kind):
     if kind not in TIMING + POWER:
         raise TablesError(f"unknown table kind {kind}")
     parent = arc_group(library, cell_name, output, related_pin, "internal_power" if kind in POWER else "timing")
-    where = f"{kind} table for {related_pin} to {output} in cell {cell_name}"
+    return parsed_table(library, parent, f"{kind} table for {related_pin} to {output} in cell {cell_name}", kind)
+
+
+def every_table(library, cell_name, output, related_pin, kind):
+    """The table of each timing or power group of an arc, conditional (when) groups included."""
+    if kind not in TIMING + POWER:
+        raise TablesError(f"unknown table kind {kind}")
+    parents = [group for group in pin(library, cell_name, output).get_groups(
+        "internal_power" if kind in POWER else "timing") if related_pin in related(group)]
+    if not parents:
+        raise TablesError(f"{library.path}: no {kind} table for {related_pin} to {output} in cell {cell_name}")
+    return [parsed_table(library, parent, f"{kind} table {at + 1} of {len(parents)} for {related_pin} to "
+                                          f"{output} in cell {cell_name}", kind)
+            for at, parent in enumerate(parents)]
+
+
+def parsed_table(library, parent, where, kind):
     group = one(library, parent.get_groups(kind), where)
 
     # check the grid

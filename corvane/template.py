@@ -19,6 +19,7 @@ RULE = {
     "Cnt.f": 0.11,
     "Cnt.g1": 0.09,
     "Cnt.g2": 0.09,
+    "Gat.b": 0.18,
     "Gat.d": 0.07,
     "LU.d": 6.00,
     "M1.a": 0.16,
@@ -354,6 +355,16 @@ def check(t):
 def middle_channel(t):
     """Free Metal1 between the two gate-pad rows, as (low, high) wire edges."""
     return (t.n_gate_cont[1] + RULE["M1.b"], t.p_gate_cont[0] - RULE["M1.b"])
+
+
+def pin_window(t, height=0.80):
+    """Span of the channel over which a pin strap is widened to its Metal2 track, centred on the middle pin track.
+
+    It stays under the 1.0 um parallel run of M1.e, so a widened strap keeps M1.b (0.18) from a neighbour,
+    in the cell or across an abutment, instead of 0.22.
+    """
+    middle = t.pin_tracks[len(t.pin_tracks) // 2]
+    return (round(middle - height / 2, 3), round(middle + height / 2, 3))
 
 
 def channel_tracks(t, pitch=RULE["M1.a"] + RULE["M1.b"]):

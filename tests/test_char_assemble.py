@@ -97,8 +97,8 @@ def test_tables_keep_every_point_in_place():
 
 
 @pytest.mark.parametrize("first", [0, 1], ids=["steep state first", "shallow state first"])
-def test_slowest_side_state_sets_every_table(first):
-    print("two side states of B whose delays cross between the lightest and heaviest load")
+def test_each_table_takes_its_slowest_side_state(first):
+    print("two side states of B whose delays, transitions and energies cross at different loads")
     work = char.plan(NOR, CORNER)
     job, other = second_state(work, False)
     results = results_of(work)
@@ -108,13 +108,19 @@ def test_slowest_side_state_sets_every_table(first):
     arc = char.ArcRuns(logic.arcs(NOR.functions, NOR.inputs)[0], states)
     timing = char.pin_entry(NOR, "Y", [arc], results)["arcs"][0]
 
-    # expect each point from the slower state
-    slower = results[job]["delay"] > results[other]["delay"]
-    assert slower.any() and not slower.all()
+    # expect every point of every table from the state that is greatest in that table
     for kind, name, scale in (("cell_rise", "delay", PICO), ("rise_transition", "slew", PICO),
                               ("rise_power", "energy", FEMTO)):
-        expected = np.where(slower, results[job][name], results[other][name])
+        greater = results[job][name] > results[other][name]
+        print(f"  {kind}: the steep state is greater at {greater.sum()} of {greater.size} points")
+        expected = np.where(greater, results[job][name], results[other][name])
         assert timing[kind] / scale == pytest.approx(expected / scale, rel=1e-9, abs=0)
+
+    # the states must cross somewhere, and not where the delays do
+    slower = results[job]["delay"] > results[other]["delay"]
+    larger = results[job]["slew"] > results[other]["slew"]
+    assert slower.any() and not slower.all()
+    assert (slower != larger).any()
 
 
 @pytest.mark.parametrize("charges", [(6e-15, 7e-15), (7e-15, 6e-15)])

@@ -17,6 +17,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 OURS = {corner.name: CASES / "tables_case.lib" for corner in datasheet.CORNERS}
 KIT = {corner.name: CASES / "tables_kit_case.lib" for corner in datasheet.CORNERS}
 DENSE = {corner.name: CASES / "tables_dense_case.lib" for corner in datasheet.CORNERS}
+TIE = {corner.name: CASES / f"datasheet_tiehi_{corner.name.split('_')[0]}.lib" for corner in datasheet.CORNERS}
+TIE_DRIVE = CASES / "datasheet_tie_drive.toml"
 
 
 @pytest.fixture
@@ -24,7 +26,7 @@ def out(tmp_path):
     """Output folder holding a picture of each cell."""
     folder = tmp_path / "cells"
     folder.mkdir()
-    for name in ("inv_2", "tap"):
+    for name in ("inv_2", "tap", "tiehi"):
         (folder / f"corvane_{name}.png").write_bytes(b"")
     return folder
 
@@ -232,3 +234,248 @@ def test_drive_comes_from_the_description(out, tmp_path):
                                           r"is not in index_2 \(0\.001, 0\.0468, 0\.078, 0\.1296, "):
         datasheet.build("inv_2", out, OURS, KIT, cells=cell_folder(tmp_path, toml))
     print("refused a drive-1 description beside a drive-2 library")
+
+
+def corner_rows(text, label):
+    """One table row per corner, each split into its cells."""
+    found = [line for line in text.splitlines() if line.startswith(f"| {label} |")]
+    assert len(found) == 2, f"expected {label} at both corners, found {len(found)}"
+    return [[item.strip() for item in line.strip("|").split("|")] for line in found]
+
+
+def with_design(tmp_path, notes):
+    """Cells folder of inv_2 holding design notes."""
+    cells = cell_folder(tmp_path, ROOT / "cells" / "inv_2" / "corvane_inv_2.toml")
+    (cells / "inv_2" / "design.md").write_text(notes)
+    return cells
+
+
+def test_design_notes_are_included(out, tmp_path):
+    notes = (CASES / "datasheet_design.md").read_text()
+    cells = with_design(tmp_path, "\n" + notes + "\n\n")
+    text = datasheet.build("inv_2", out, OURS, KIT, cells=cells)
+
+    # check the section and its place
+    assert f"\n## Design\n\n{notes.rstrip()}\n\n## Layout\n" in text
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings[headings.index("## Area") + 1] == "## Design"
+    assert headings[headings.index("## Design") + 1] == "## Layout"
+
+    # check the sources of the generated line
+    first = text.splitlines()[0]
+    design = str(cells / "inv_2" / "design.md")
+    assert design in first
+    assert first.index("corvane_inv_2.cdl") < first.index(design) < first.index("lef/corvane_inv_2.lef")
+
+    # leave the section out without notes
+    (cells / "inv_2" / "design.md").unlink()
+    plain = datasheet.build("inv_2", out, OURS, KIT, cells=cells)
+    assert "## Design" not in plain and "design.md" not in plain
+    print(f"design notes of {len(notes.splitlines())} lines placed between Area and Layout and listed as a source")
+
+
+@pytest.mark.parametrize("notes, text", [
+    ("# corvane_inv_2\n\nThe inverter has two fingers.\n", r"starts with the title line '# corvane_inv_2'"),
+    ("\n\n#  Design of corvane_inv_2\n", r"starts with the title line '#  Design of corvane_inv_2'"),
+    ("#\nThe inverter has two fingers.\n", r"starts with the title line '#'"),
+    ("\n  \n", r"the design notes are empty"),
+], ids=["title", "title after blank lines", "empty title", "empty"])
+def test_design_notes_with_a_title_fail(out, tmp_path, notes, text):
+    cells = with_design(tmp_path, notes)
+    design = cells / "inv_2" / "design.md"
+    with pytest.raises(DatasheetError, match=rf"^{re.escape(str(design))}: {text}"):
+        datasheet.build("inv_2", out, OURS, KIT, cells=cells)
+    print(f"refused design notes beginning {notes.strip().splitlines()[0] if notes.strip() else 'blank'!r}")
+
+
+@pytest.fixture
+def tie_cell(tmp_path):
+    """Cells and LEF folders of the made-up corvane_tiehi."""
+    cells = tmp_path / "source" / "tiehi"
+    lef = tmp_path / "lef"
+    cells.mkdir(parents=True)
+    lef.mkdir()
+    shutil.copy(CASES / "datasheet_tiehi.toml", cells / "corvane_tiehi.toml")
+    shutil.copy(CASES / "datasheet_tiehi.cdl", cells / "corvane_tiehi.cdl")
+    shutil.copy(CASES / "datasheet_tiehi.lef", lef / "corvane_tiehi.lef")
+    return {"cells": cells.parent, "lef": lef}
+
+
+def build_tie(out, tie_cell, drive=TIE_DRIVE, ours=TIE):
+    """Datasheet of the made-up corvane_tiehi beside the kit's own sg13g2_tiehi."""
+    return datasheet.build("tiehi", out, ours, datasheet.kit_libraries(), drive=drive, **tie_cell)
+
+
+def test_tie_cell_has_drive_and_leakage(out, tie_cell):
+    text = build_tie(out, tie_cell)
+    headings = [line for line in text.splitlines() if line.startswith("#")]
+    assert headings == ["# corvane_tiehi", "## Pins", "## Area", "## Layout", "## Drive and leakage",
+                        "### Typical corner (tt, 1.20 V, 25 C)", "### Slow corner (ss, 1.08 V, 125 C)"]
+    assert "`corvane_tiehi` holds `L_HI` at 1 (VDD). Its nearest kit cell is `sg13g2_tiehi`." in text
+
+    # Ours: 45.0 pW (tt) and 17.5 pW (ss) from the cases. Kit: 58.0661 and 14.3388 pW from the kit's Liberty.
+    tt, ss = corner_rows(text, "Leakage, cell")
+    assert tt == ["Leakage, cell", "pW", "45.00", "58.07", "0.775"]
+    assert ss == ["Leakage, cell", "pW", "17.50", "14.34", "1.220"]
+
+    # resistances from the case report, with no kit figure
+    tt, ss = corner_rows(text, "Output resistance to VDD, DC bench")
+    assert tt == ["Output resistance to VDD, DC bench", "ohm", "2346", "not given", "not given"]
+    assert ss[2:] == ["3187", "not given", "not given"]
+    tt, ss = corner_rows(text, "Output resistance to VDD, AC simulation")
+    assert (tt[2:], ss[2:]) == (["2345", "not given", "not given"], ["3191", "not given", "not given"])
+
+    # check the wording and the sources
+    assert ("The output resistance is the small-signal resistance from the output to its rail, measured by the "
+            "bench on the netlist from `signoff extract`") in text
+    assert "a second simulation that must agree with the DC figure to within 2 %." in text
+    assert "gate current" not in text and "buf_1" not in text and "## Timing" not in text
+    first = text.splitlines()[0]
+    for source in ("datasheet_tiehi_tt.lib", "datasheet_tiehi_ss.lib", "datasheet_tie_drive.toml",
+                   "sg13g2_stdcell_typ_1p20V_25C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"):
+        assert source in first, source
+    assert not re.search(r"\|\s*0(\.0*)?\s*\|", text)
+    print("tie cell: leakage ratios 0.775 (tt) and 1.220 (ss), resistance 2346 and 3187 ohm with no kit figure")
+
+
+@pytest.mark.parametrize("ours, expected", [(45.0, "0.775"), (80.0, "1.378")], ids=["below kit", "above kit"])
+def test_tie_leakage_ratio_is_ours_over_kit(out, tie_cell, tmp_path, ours, expected):
+    path = tmp_path / "tiehi_tt.lib"
+    path.write_text(TIE["tt_1p20V_25C"].read_text().replace("cell_leakage_power : 45.0;",
+                                                                f"cell_leakage_power : {ours};"))
+    text = build_tie(out, tie_cell, ours={**TIE, "tt_1p20V_25C": path})
+
+    # against the kit's 58.0661 pW, kit over ours would give 1.290 and 0.726
+    assert corner_rows(text, "Leakage, cell")[0][2:] == [f"{ours:.2f}", "58.07", expected]
+    print(f"tie leakage {ours} pW against the kit's 58.07 pW, ratio {expected}")
+
+
+def edited(tmp_path, old, new):
+    """Copy of the case drive report with a piece of text changed wherever it appears."""
+    text = TIE_DRIVE.read_text()
+    assert old in text, old
+    path = tmp_path / "tie_drive.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, text", [
+    (None, None, r"no tie drive report, run `make ties` first"),
+    ("corvane_tiehi.", "corvane_tielo.", r"no table \[corvane_tiehi\.tt_1p20V_25C\]"),
+    ("[corvane_tiehi.ss_1p08V_125C]", "[corvane_tiehi.ff_1p32V_m40C]", r"no table \[corvane_tiehi\.ss_1p08V_125C\]"),
+    ("resistance_ac_ohm = 3190.8\n", "", r"\[corvane_tiehi\.ss_1p08V_125C\] has no resistance_ac_ohm"),
+    ("rail = \"VDD\"\n", "", r"\[corvane_tiehi\.tt_1p20V_25C\] has no rail"),
+    ("resistance_ohm = 2345.6", "resistance_ohm = \"2345.6\"",
+     r"resistance_ohm in \[corvane_tiehi\.tt_1p20V_25C\] is '2345\.6', not a number"),
+    ("test_current_a = 1e-05", "test_current_a = nan",
+     r"test_current_a in \[corvane_tiehi\.tt_1p20V_25C\] is nan, not a number"),
+    ("rail = \"VDD\"", "rail = \"VSS\"",
+     r"rail in \[corvane_tiehi\.tt_1p20V_25C\] is 'VSS', but L_HI = 1 ties to VDD"),
+    ("resistance_ac_ohm = 2344.9", "resistance_ac_ohm = 2400.0",
+     r"in \[corvane_tiehi\.tt_1p20V_25C\] the DC resistance of 2345\.6 ohm is more than 2 % from the AC "
+     r"resistance of 2400 ohm"),
+    ("resistance_ohm = 2345.6\nresistance_ac_ohm = 2344.9", "resistance_ohm = 0\nresistance_ac_ohm = 0",
+     r"resistance_ohm in \[corvane_tiehi\.tt_1p20V_25C\] is 0, not a positive resistance"),
+    ("rail = \"VDD\"", "rail = VDD", r"Invalid value"),
+], ids=["missing file", "missing cell", "missing corner", "missing key", "missing rail", "not a number", "nan",
+        "wrong rail", "AC disagrees", "zero", "garbled"])
+def test_bad_tie_report_fails(out, tie_cell, tmp_path, request, old, new, text):
+    path = tmp_path / "absent.toml" if old is None else edited(tmp_path, old, new)
+    with pytest.raises(DatasheetError, match=rf"^{re.escape(str(path))}: {text}"):
+        build_tie(out, tie_cell, drive=path)
+    print(f"refused a tie report, case {request.node.callspec.id}")
+
+
+@pytest.mark.parametrize("small_signal, accepted", [(2040.4, True), (2041.0, False)], ids=["inside", "past"])
+def test_tie_resistances_agree_within_two_percent_of_the_ac_figure(out, tie_cell, tmp_path, small_signal, accepted):
+    path = edited(tmp_path, "resistance_ohm = 2345.6\nresistance_ac_ohm = 2344.9",
+                  f"resistance_ohm = 2000.0\nresistance_ac_ohm = {small_signal}")
+
+    # 2 % of the AC figure is 40.81 and 40.82 ohm, against 40.4 and 41.0 ohm apart. 2 % of the DC figure
+    # (40 ohm) would refuse both.
+    if accepted:
+        text = build_tie(out, tie_cell, drive=path)
+        assert corner_rows(text, "Output resistance to VDD, AC simulation")[0][2] == "2040"
+    else:
+        with pytest.raises(DatasheetError, match=r"DC resistance of 2000 ohm is more than 2 % from the AC "
+                                                 r"resistance of 2041 ohm"):
+            build_tie(out, tie_cell, drive=path)
+    print(f"DC 2000 ohm against AC {small_signal} ohm {'accepted' if accepted else 'refused'}")
+
+
+def test_tie_low_needs_the_ground_rail(out, tie_cell, tmp_path):
+    toml = tie_cell["cells"] / "tiehi" / "corvane_tiehi.toml"
+    toml.write_text(toml.read_text().replace('{L_HI = "1"}', '{L_HI = "0"}'))
+    with pytest.raises(DatasheetError, match=r"rail in \[corvane_tiehi\.tt_1p20V_25C\] is 'VDD', "
+                                             r"but L_HI = 0 ties to VSS"):
+        build_tie(out, tie_cell)
+
+    # give both corners the ground rail
+    text = build_tie(out, tie_cell, drive=edited(tmp_path, 'rail = "VDD"', 'rail = "VSS"'))
+    assert "`corvane_tiehi` holds `L_HI` at 0 (VSS)." in text
+    assert corner_rows(text, "Output resistance to VSS, DC bench")[0][2] == "2346"
+    print("a function of 0 refused with VDD and accepted with VSS")
+
+
+def test_drive_option_reaches_build(out, tmp_path, monkeypatch):
+    calls = []
+
+    def recorded(name, folder, ours, command=None, drive=None):
+        calls.append((name, command, drive))
+        return "text\n"
+
+    monkeypatch.setattr(datasheet, "build", recorded)
+    report = tmp_path / "drive.toml"
+    datasheet.main(["--out", str(out), "--drive", str(report), "tiehi"])
+    datasheet.main(["--out", str(out), "tiehi"])
+    assert calls[0][2] == report and calls[0][1].endswith(f"--drive {report} tiehi")
+    assert calls[1][2] == Path("doc/cells/tie_drive.toml") and "--drive" not in calls[1][1]
+    print("--drive passed to build and named in the command only when not the default")
+
+
+def kit_with_a_second_state(tmp_path, factor, first):
+    """The kit case with its A to Y timing group repeated under a when, every value times factor."""
+    text = (CASES / "tables_kit_case.lib").read_text()
+    start = text.index("      timing () {")
+    end = text.index("      internal_power () {")
+    group = text[start:end]
+    number = re.compile(r"-?\d+\.\d+(?:[eE][-+]?\d+)?")
+
+    def scaled(match):
+        return re.sub(r'"[^"]*"', lambda row: number.sub(lambda value: f"{float(value.group()) * factor:.6g}",
+                                                          row.group()), match.group())
+
+    other = re.sub(r"values \( \\\n(?:\s*\"[^\"]*\",? \\\n)+\s*\);", scaled, group)
+    other = other.replace('related_pin : "A";', 'related_pin : "A";\n        when : "!A";')
+    assert other != group
+    both = other + group if first else group + other
+    path = tmp_path / "kit_two_states.lib"
+    path.write_text(text[:start] + both + text[end:])
+    return {corner.name: path for corner in datasheet.CORNERS}
+
+
+@pytest.mark.parametrize("factor, first, expected", [
+    (1.2, True, ["0.6999", "0.443"]), (1.2, False, ["0.6999", "0.443"]),
+    (0.8, True, ["0.5833", "0.532"]), (0.8, False, ["0.5833", "0.532"]),
+], ids=["greater first", "greater second", "lesser first", "lesser second"])
+def test_kit_arc_split_by_state_gives_its_greatest(out, tmp_path, factor, first, expected):
+    kit = kit_with_a_second_state(tmp_path, factor, first)
+    text = datasheet.build("inv_2", out, OURS, kit)
+
+    # the case's 0.58325 ns rise delay, or 1.2 times it from the second group
+    assert row(text, "Delay rise, A to Y")[3:] == expected
+    print(f"kit groups of 0.58325 and {0.58325 * factor:.5f} ns, the {'first' if first else 'second'} "
+          f"written first: kit figure {expected[0]} ns")
+
+
+def test_every_table_reads_each_group(tmp_path):
+    kit = tables.read(kit_with_a_second_state(tmp_path, 1.2, False)["tt_1p20V_25C"])
+    found = tables.every_table(kit, "sg13g2_inv_2", "Y", "A", "cell_rise")
+    assert len(found) == 2
+    assert tables.at(found[0], 0.3294, 0.1296) == pytest.approx(0.58325, abs=1e-6)
+    assert tables.at(found[1], 0.3294, 0.1296) == pytest.approx(0.6999, abs=1e-6)
+    with pytest.raises(TablesError, match="timing group for A to Y in cell sg13g2_inv_2 appears 2 times"):
+        tables.table(kit, "sg13g2_inv_2", "Y", "A", "cell_rise")
+    with pytest.raises(TablesError, match="no cell_rise table for B to Y in cell sg13g2_inv_2"):
+        tables.every_table(kit, "sg13g2_inv_2", "Y", "B", "cell_rise")
+    print("two timing groups of A to Y read apart, a single read refused, and a missing pin refused")

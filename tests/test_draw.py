@@ -230,3 +230,61 @@ def test_plain_cell_keeps_pmos_psd(tmp_path):
     found = psd_by_cell(cell.write(tmp_path / "nokit_cell.gds"))
     print(f"pSD shapes by device cell: {found}")
     assert found == {"sg13_lv_pmos_w2240_l130_nf2": 1, "sg13_lv_nmos_w1480_l130_nf2": 1}
+
+
+# transistors drawn on the row
+
+@pytest.mark.parametrize("low, high, centres", [
+    (0.55, 1.15, [680, 1020]),
+    (3.93, 4.91, [4080, 4420, 4760]),
+    (4.32, 4.91, [4445, 4785]),
+    (0.55, 0.76, [655]),
+    (0.55, 1.045, [800]),
+    (0.55, 1.05, [630, 970]),
+], ids=["NMOS row", "PMOS row", "PMOS top part", "one Cont", "just under two", "just two"])
+def test_contacts_fill_the_span(low, high, centres):
+    cell = Cell("nokit_cell", 2.40)
+    cell.contacts(0.48, low, high)
+    found = boxes(cell.layout, cell.top, "Cont")
+    assert [(bottom + top) // 2 for _, bottom, _, top in found] == centres
+    assert all((left, right) == (400, 560) and top - bottom == 160 for left, bottom, right, top in found)
+    assert all(bottom >= round(low * 1000) and top <= round(high * 1000) for _, bottom, _, top in found)
+    print(f"Cont between {low} and {high} at y {centres} nm")
+
+
+def test_contacts_without_room_fail():
+    cell = Cell("nokit_cell", 2.40)
+    with pytest.raises(DrawError, match="no room for a Cont between y 0.55 and 0.705"):
+        cell.contacts(0.48, 0.55, 0.705)
+    assert cell.top.shapes(cell.index["Cont"]).is_empty()
+    print("a span 5 nm short of one Cont refused")
+
+
+@pytest.mark.parametrize("row, expected", [
+    ("nmos", (415, 300, 545, 1400)),
+    ("pmos", (415, 3680, 545, 5160)),
+])
+def test_gate_crosses_its_row_with_end_caps(row, expected):
+    cell = Cell("nokit_cell", 2.40)
+    cell.gate(row, 0.48)
+    cell.activ(row, 0.20, 0.80)
+    assert boxes(cell.layout, cell.top, "GatPoly") == [expected]
+    low, high = getattr(cell.template, row)
+    assert boxes(cell.layout, cell.top, "Activ") == [(200, round(low * 1000), 800, round(high * 1000))]
+    print(f"{row} gate {expected} nm with 0.18 um end caps over its Activ")
+
+
+@pytest.mark.parametrize("call", ["activ", "gate", "metal_span"])
+def test_unknown_row_fails_everywhere(call):
+    cell = Cell("nokit_cell", 2.40)
+    arguments = {"activ": ("well", 0.2, 0.8), "gate": ("well", 0.48), "metal_span": ("well",)}[call]
+    with pytest.raises(DrawError, match="no device row 'well'"):
+        getattr(cell, call)(*arguments)
+    print(f"{call} refused the row 'well'")
+
+
+def test_metal_span_stops_inside_the_row():
+    cell = Cell("nokit_cell", 2.40)
+    assert cell.metal_span("nmos") == pytest.approx((0.55, 1.15), abs=1e-9)
+    assert cell.metal_span("pmos") == pytest.approx((3.93, 4.91), abs=1e-9)
+    print("source and drain Metal1 0.07 um inside both rows")

@@ -306,3 +306,12 @@ def test_degenerate_value_fails_cleanly(changes):
     with pytest.raises(TemplateError):
         template.parse(edit(changes), "case")
     print(f"{changes}: refused")
+
+
+def test_pin_window_centres_on_the_middle_pin_track():
+    tpl = template.load()
+    low, high = template.pin_window(tpl)
+    assert (low, high) == pytest.approx((2.12, 2.92), abs=1e-9)
+    assert high - low < 1.0
+    assert template.middle_channel(tpl)[0] < low < high < template.middle_channel(tpl)[1]
+    print(f"pin window {low} to {high} um, inside the channel and under M1.e's 1.0 um run")

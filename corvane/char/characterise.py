@@ -107,7 +107,7 @@ def run_all(work, folder, width):
 
 
 def pin_entry(cell, output, arcs, results):
-    """Tables of one output pin, each point from the slowest side state."""
+    """Tables of one output pin, each point of each table from the side state that is greatest there."""
     entry = {"name": output, "function": cell.functions[output].text, "arcs": []}
     related_pins = sorted({arc.related for arc in arcs}, key=cell.inputs.index)
     for related in related_pins:
@@ -117,9 +117,12 @@ def pin_entry(cell, output, arcs, results):
             edge = "rise" if arc[0].output_rises else "fall"
             shape = cases[0]["delay"].shape
             chosen = {name: np.zeros(shape) for name in ("delay", "slew", "energy")}
+            # Take each table from its own greatest state, not every table from the slowest delay: two
+            # states of a21oi_1's B1 arc differ by 1 % in delay but 20 % in transition, and a transition
+            # that follows the delay's state jumps wherever the delays cross.
             for point in np.ndindex(shape):
-                worst = measure.slowest({at: case["delay"][point] for at, case in enumerate(cases)})
                 for name in chosen:
+                    worst = measure.slowest({at: case[name][point] for at, case in enumerate(cases)})
                     chosen[name][point] = cases[worst][name][point]
             timing[f"cell_{edge}"] = chosen["delay"]
             timing[f"{edge}_transition"] = chosen["slew"]

@@ -13,7 +13,7 @@ import numpy as np
 
 from corvane import tables
 from corvane.char import characterise as char
-from corvane.char import index, jobs, logic
+from corvane.char import index, jobs, logic, measure
 from corvane.tables import TablesError
 
 # the arcs bar of the specification: a delay or slew within 5 % or 2 ps of ngspice
@@ -119,7 +119,10 @@ def compare(cell, corner, library, arcs, results):
     """Worst centre of every delay and transition table of a cell."""
     found = []
     for output in cell.outputs:
-        entry = char.pin_entry(cell, output, [arc for arc in arcs if arc[0].output == output], results)
+        try:
+            entry = char.pin_entry(cell, output, [arc for arc in arcs if arc[0].output == output], results)
+        except measure.MeasureError as error:
+            raise InterpolationError(f"{cell.name} {corner.name} {output}: {error}") from None
         for arc in entry["arcs"]:
             for kind in KINDS:
                 table = in_seconds(library, tables.table(library, cell.name, output, arc["related"], kind))

@@ -10,18 +10,24 @@ kit maps to Corvane by renaming its cells.
 The cells drawn so far are listed below. Everything else of the first release is a row of
 `signoff/pending`.
 
-| cell | function | size (um) | area (um2) | kit cell | kit area (um2) | datasheet |
-|---|---|---|---|---|---|---|
-| `corvane_inv_2` | `Y = !A` | 1.92 x 5.46 | 10.48 | `sg13g2_inv_2` | 7.26 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
-| `corvane_tap` | ties only | 0.48 x 5.46 | 2.62 | `sg13g2_fill_1` | 1.81 | [corvane_tap](doc/cells/corvane_tap.md) |
+| cell | function | size (um) | area (um2) | kit cell | kit area (um2) | area ratio | datasheet |
+|---|---|---|---:|---|---:|---:|---|
+| `corvane_inv_2` | `Y = !A` | 1.92 x 5.46 | 10.4832 | `sg13g2_inv_2` | 7.2576 | 1.444 | [corvane_inv_2](doc/cells/corvane_inv_2.md) |
+| `corvane_buf_8` | `X = A` | 6.24 x 5.46 | 34.0704 | `sg13g2_buf_8` | 23.5872 | 1.444 | [corvane_buf_8](doc/cells/corvane_buf_8.md) |
+| `corvane_a21oi_1` | `Y = !((A1 & A2) \| B1)` | 2.88 x 5.46 | 15.7248 | `sg13g2_a21oi_1` | 9.0720 | 1.733 | [corvane_a21oi_1](doc/cells/corvane_a21oi_1.md) |
+| `corvane_tiehi` | `L_HI = 1` | 1.44 x 5.46 | 7.8624 | `sg13g2_tiehi` | 7.2576 | 1.083 | [corvane_tiehi](doc/cells/corvane_tiehi.md) |
+| `corvane_tielo` | `L_LO = 0` | 1.44 x 5.46 | 7.8624 | `sg13g2_tielo` | 7.2576 | 1.083 | [corvane_tielo](doc/cells/corvane_tielo.md) |
+| `corvane_tap` | ties only | 0.48 x 5.46 | 2.6208 | `sg13g2_fill_1` | 1.8144 | 1.444 | [corvane_tap](doc/cells/corvane_tap.md) |
 
-Each area is the width times the height of the `SIZE` line in the cell's LEF macro. Corvane's
-are read from `lef/`, which `make views` copies from the abstracts that `corvane/lef.py` writes
-under `build/lef`. The figure of `corvane_inv_2` is that of the four-site layout of commit
-d6c040f, which butted its sources against the ring. The kit's areas come from the LEF of the
-kit's standard cells. `corvane_inv_2` takes 1.44 times the kit's area, the ratio of the two row
-heights. The table's areas are not taken from signoff, whose `area_um2` figure is given under
-Sign-off. The datasheets set timing, energy and leakage beside the kit cell's, and the row
+Each size is the `SIZE` line of the cell's LEF macro in `lef/`, which `make views` copies from
+the abstracts that `corvane/lef.py` writes under `build/lef`, and each Corvane area is the
+`area_um2` figure of signoff's `lvs` check in the run named under Sign-off, which equals width
+times height. The kit's areas are the `SIZE` of the kit's LEF. Every row is 5.46 um high against
+the kit's 3.78 um, so a cell as wide as its kit counterpart takes 1.444 times its area.
+`corvane_buf_8` matches the kit's 13 sites. `corvane_a21oi_1` takes 6 sites against 5, because
+neither end of its pull-up is a rail source, and the tie cells take 3 sites against 4, because
+each is a cross-coupled pair of two devices. Each datasheet sets timing, energy and leakage (for
+a tie cell, drive and leakage) beside the kit cell's and gives the cell's width budget. The row
 template guide (`doc/template.md`) gives the template and the rule behind each value.
 
 ## Building and testing
@@ -42,7 +48,7 @@ Two commands cover normal work:
 
 ```
 make          # the library: every view of every drawn cell under build/
-make test     # what CI runs: the library, latch-up rules, the interpolation report's fingerprint, pytest, signoff, then signoff/pending
+make test     # what CI runs: the library, latch-up rules, the interpolation and tie drive reports, pytest, signoff, then signoff/pending
 ```
 
 `make` creates `.venv` from `requirements.txt` on its first run. It then draws every cell into
@@ -62,6 +68,8 @@ The other targets build or check one part:
 | `make extract`, `make lib` | extracted netlists, and Liberty at the CI corners from them |
 | `make interpolation` | simulates the centre of every table cell and writes `doc/interpolation.md` |
 | `make interpolation-check` | fails when `doc/interpolation.md` no longer matches the netlists, index or characteriser |
+| `make ties` | measures the tie cells' output resistance at the CI corners and writes `doc/cells/tie_drive.toml` |
+| `make ties-check` | fails when `doc/cells/tie_drive.toml` no longer agrees with the netlists within 1 % |
 | `make views` | copies the built LEF and Liberty into `lef/` and `lib/`, then runs `make datasheets` |
 | `make datasheets` | the `specify` delays in each `cells/NAME/corvane_NAME.v` and the datasheets in `doc/cells/` |
 | `make pictures` | the layout pictures that the datasheets show |
@@ -70,9 +78,10 @@ The other targets build or check one part:
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 
-After a layout or characterisation change, run `make views` and `make interpolation`, and commit
-what they write. signoff's `rebuilt` check compares the committed LEF and Liberty with the ones
-just built, and `make interpolation-check` fails CI until the interpolation report is remade.
+After a layout or characterisation change, run `make views`, `make interpolation` and, for a tie
+cell, `make ties`, and commit what they write. signoff's `rebuilt` check compares the committed
+LEF and Liberty with the ones just built, and `make interpolation-check` and `make ties-check`
+fail CI until the reports are remade.
 
 Each cell's `cells/NAME/corvane_NAME.toml` gives its function, its drive (which scales the load
 axis of its tables) and the kit cell that its datasheet compares it with.
@@ -82,7 +91,8 @@ axis of its tables) and the kit cell that its datasheet compares it with.
 ## Characterisation
 
 `corvane/char` characterises the netlists from `signoff extract` in ngspice with the kit's models,
-on straight input ramps and with the kit's thresholds. Every delay, transition and energy table is
+on straight input ramps and with the kit's thresholds. Every side-input state that an arc allows
+is simulated, and each point of each table holds the greatest of them. Every delay, transition and energy table is
 11 by 11 and spans the kit's range of slew and load. The kit's middle point of both axes is a
 grid point, and the datasheets and `specify` delays state each cell's figures there.
 
@@ -90,6 +100,10 @@ Between grid points a table must stay within 5 % or 2 ps of ngspice. `make inter
 simulates the centre of every table cell and writes the report `doc/interpolation.md`, which you
 commit. CI runs `make interpolation-check` instead, which fails when the report is stale or a miss
 has no `release:interpolation:CELL` row in `signoff/pending`.
+
+A tie cell has no arc. Its output resistance to the rail is measured by `make ties` with a DC
+testbench (the output voltage change between drawing and pushing 10 uA) and checked against a
+second simulation (the AC impedance at 1 kHz), which must agree within 2 %.
 
 The characteriser and the measure refuse any slew outside the kit's range (0.0186 to 2.5074 ns)
 and any load above 2.4 pF before ngspice starts, so a wrong scale factor stops the run at once.

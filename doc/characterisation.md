@@ -39,10 +39,18 @@ that index.
 | input | a straight ramp, whose 20 % to 80 % time is the table's slew |
 | delay | 50 % of the input to 50 % of the output, the kit's threshold |
 | transition | 20 % to 80 % of the output, the kit's thresholds |
-| side inputs | at every table point, the slowest side-input state that the arc allows |
+| side inputs | every side-input state that the arc allows is simulated, and each point of each table takes the greatest of them: the delay from the slowest state, the transition and the energy each from its own greatest |
 | pin capacitance | the input charge over the full swing, at the fastest slew into the lightest load, taken from the greater side state and averaged over the rising and falling input |
 | internal energy | the energy that the supplies deliver, less the load's C V^2 on a rising output |
 | leakage | every input state |
+
+The transition and energy are not taken from the delay's state, because two states can be close
+in delay and far apart in transition. In `corvane_a21oi_1`, `B1` rising with `A2` low gives
+delays within about 1 % for `A1` low and high, and transitions about 20 % apart. Where the slower
+delay passes from one state to the other, a transition taken from the delay's state jumps, and
+the `B1` to `Y` fall transition then missed the interpolation bar (7.25 % at tt, 9.58 % at ss).
+Taken each from its own greatest state, every table is smooth and every table of the cell is
+within the bar.
 
 ## The index
 

@@ -3,7 +3,7 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:26d0df5dfc2d7d6b2016a5f82cabc0e23f5895c318512495ba1beab6268b4e39`
+Fingerprint: `sha256:78377a34827c23ee8664743f4f5f473d41e4f63d7414d0371cefee27ba836cb0`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
@@ -11,7 +11,39 @@ Fingerprint: `sha256:26d0df5dfc2d7d6b2016a5f82cabc0e23f5895c318512495ba1beab6268
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | rise_transition | 2.08 | -12.08 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_fall | 2.47 | -16.83 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | fall_transition | 2.23 | +3.65 | 0.2667 | 97.14 | within |
+| `corvane_buf_8` | tt_1p20V_25C | A to X | cell_rise | 1.22 | -5.90 | 2.009 | 172.9 | within |
+| `corvane_buf_8` | tt_1p20V_25C | A to X | rise_transition | 1.71 | +3.81 | 2.009 | 377.8 | within |
+| `corvane_buf_8` | tt_1p20V_25C | A to X | cell_fall | 1.28 | -5.87 | 2.009 | 172.9 | within |
+| `corvane_buf_8` | tt_1p20V_25C | A to X | fall_transition | 1.36 | +2.57 | 2.009 | 377.8 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A1 to Y | cell_rise | 1.71 | -10.42 | 2.009 | 27.69 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A1 to Y | rise_transition | 1.09 | -4.33 | 2.009 | 15.26 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A1 to Y | cell_fall | 1.83 | -15.45 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A1 to Y | fall_transition | 1.56 | +4.90 | 0.4383 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A2 to Y | cell_rise | 1.61 | -13.57 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A2 to Y | rise_transition | 1.16 | -4.62 | 2.009 | 15.26 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A2 to Y | cell_fall | 1.70 | -13.70 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | A2 to Y | fall_transition | 1.27 | -4.58 | 2.009 | 15.26 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | cell_rise | 1.88 | -17.37 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | rise_transition | 1.53 | -11.77 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | cell_fall | 2.09 | -14.58 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | fall_transition | 1.76 | +3.06 | 0.2667 | 50.25 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_rise | 2.60 | -24.48 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | rise_transition | 2.10 | +6.88 | 0.4383 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_fall | 2.47 | -22.65 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | fall_transition | 2.42 | +6.51 | 0.4383 | 97.14 | within |
+| `corvane_buf_8` | ss_1p08V_125C | A to X | cell_rise | 1.23 | -7.57 | 2.009 | 79.17 | within |
+| `corvane_buf_8` | ss_1p08V_125C | A to X | rise_transition | 2.59 | +0.71 | 0.1652 | 1.592 | within |
+| `corvane_buf_8` | ss_1p08V_125C | A to X | cell_fall | 1.23 | -7.42 | 2.009 | 79.17 | within |
+| `corvane_buf_8` | ss_1p08V_125C | A to X | fall_transition | 1.29 | +3.68 | 2.009 | 377.8 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A1 to Y | cell_rise | 1.68 | -11.02 | 2.009 | 15.26 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A1 to Y | rise_transition | 1.18 | +8.59 | 1.209 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A1 to Y | cell_fall | 1.81 | -20.53 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A1 to Y | fall_transition | 1.61 | +8.34 | 0.728 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A2 to Y | cell_rise | 1.59 | -14.01 | 2.009 | 27.69 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A2 to Y | rise_transition | 1.15 | +8.44 | 1.209 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A2 to Y | cell_fall | 1.59 | -13.71 | 2.009 | 27.69 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | A2 to Y | fall_transition | 1.18 | +6.01 | 0.728 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | B1 to Y | cell_rise | 1.89 | -23.38 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | B1 to Y | rise_transition | 1.49 | +11.40 | 1.209 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | B1 to Y | cell_fall | 2.04 | -19.18 | 2.009 | 50.25 | within |
+| `corvane_a21oi_1` | ss_1p08V_125C | B1 to Y | fall_transition | 1.91 | +5.45 | 0.4383 | 50.25 | within |

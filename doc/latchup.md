@@ -11,7 +11,7 @@ numbers reach it as `-rd` options, which `python -m corvane.template rd` writes 
 `build/latchup/template.rd`. For each cell the deck prints one line per rule with its marker
 count, split by the part of the rule that found them, and writes the markers to
 `build/latchup/CELL.lyrdb` for KLayout's marker browser. The target ends with a line such as
-`latchup: 2 of 2 cells pass LU1 to LU6`. Any marker fails it, and so does a missing, empty or
+`latchup: 6 of 6 cells pass LU1 to LU6`. Any marker fails it, and so does a missing, empty or
 unreadable GDS, or a number that is missing or not numeric.
 
 You can run the deck on a layout of your own:

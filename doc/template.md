@@ -139,7 +139,13 @@ check runs. Each layout holds two instances of `corvane_inv_2`, as the layout sc
 Signal pins are vertical Metal1 straps that cross the middle channel, the free Metal1 between the
 two gate-pad rows. The channel's wire edges run from 1.72 to 3.36 (M1.b from each pad row). It
 carries the pin tracks at y = 2.10, 2.52 and 2.94 on the 0.42 um Metal1 grid (`tracks.pins`), and
-every strap sits on a Metal2 track at x = 0.24 + 0.48 k. Metal1 may cross the ring segments, but
+every strap sits on a Metal2 track at x = 0.24 + 0.48 k. A strap that does not lie on a track is widened
+sideways to reach one. In every cell drawn after `corvane_inv_2`, the widening covers only the pin
+window, 0.80 um of the channel centred on the middle pin track (y 2.12 to 2.92). M1.e asks 0.22 um
+between Metal1 lines that run side by side for more than 1.0 um, so a shorter widening keeps M1.b
+(0.18 um) from its neighbours, inside the cell and across an abutment. `corvane_inv_2` widens `A`
+and `Y` over the whole channel, and every other cell keeps its pins away from the facing edges or
+inside the pin window, so no abutment puts two full-channel widenings side by side. Metal1 may cross the ring segments, but
 GatPoly never does, so every gate shared by an NMOS and a PMOS is joined on Metal1 across both
 middle segments, as `A` is in the picture above.
 
@@ -239,6 +245,15 @@ The script takes each finger's W from the height of the template's device row (`
 `devices.pmos`), places the devices with klayout.db and draws the frame, gate bars, Cont, Metal1 wiring
 and the pins through `corvane/draw.py`. Only the top cell holds labels (Metal1 text purpose 8/25
 on a Metal1 pin shape 8/2).
+
+A cell whose rows hold gates of different nets, or a source column that must move off the
+contacted pitch, draws its transistors itself instead: `Cell.activ` lays the diffusion strip
+across a row, `Cell.gate` a GatPoly finger with the 0.18 um end cap (Gat.c) past both row edges,
+and `Cell.contacts` a column of Cont centred in a given span at the least pitch (0.34 um). These
+shapes match the generator's (the same Cont enclosure and source and drain Metal1), and Magic
+extracts them as the same devices. `corvane_a21oi_1` (a series stack and a drain column contacted
+over part of its height), `corvane_buf_8` (a widened shared source) and the tie cells are drawn
+this way. `corvane_inv_2` still takes its pair from the generator.
 
 ## Ring reach
 

@@ -27,7 +27,7 @@ Both areas are the SIZE of the cell's LEF macro. `corvane_inv_2` takes 1.444 tim
 
 ## Timing, energy and leakage
 
-The Corvane figures come from the committed Liberty files, which `make views` copies from the run of `make lib` (corvane/char on the netlist from `signoff extract`, with a straight-ramp input). Every CI run characterises the cells again and signoff's `rebuilt` check holds the committed files to within 1 % of the new ones. Each figure is taken at an input slew of 0.3294 ns and a load of 0.0648 pF per unit of drive, a point that every Corvane table of the cell must hold. The kit's value is interpolated in the kit's own table at the same point.
+The Corvane figures come from the committed Liberty files, which `make views` copies from the run of `make lib` (corvane/char on the netlist from `signoff extract`, with a straight-ramp input). Every CI run characterises the cells again and signoff's `rebuilt` check holds the committed files to within 1 % of the new ones. Each figure is taken at an input slew of 0.3294 ns and a load of 0.0648 pF per unit of drive, a point that every Corvane table of the cell must hold. The kit's value is interpolated in the kit's own table at the same point. Each Corvane table holds at every point the greatest of the side-input states that its arc allows, so where the kit gives one table for each state (when), the kit's figure is the greatest of them.
 
 ### Typical corner (tt, 1.20 V, 25 C)
 
