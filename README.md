@@ -122,10 +122,11 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that faile
 `signoff/pending`, which also holds a `release:` row for each cell, view, corner, rule and study not
 built yet.
 
-In the 8-core `.ci/run` of commit 41d6d51 on a clean clone (`doc/ci-time.md`), signoff's report
-gave `area_um2` 10.4832 for `corvane_inv_2` (1.44 times the 7.2576 um2 of `sg13g2_inv_2`) and
-2.6208 for `corvane_tap`, with `drc`, `abutment`, `lvs` and every other drawn and model check
-passing and only `routed` open.
+In the 8-core `.ci/run` of commit 93e8235 on a clean clone (`doc/ci-time.md`), signoff's report
+gave the `area_um2` figures of the cell table above (10.4832 for `corvane_inv_2`, 34.0704 for
+`corvane_buf_8`, 15.7248 for `corvane_a21oi_1`, 7.8624 for each tie cell and 2.6208 for
+`corvane_tap`), with `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty`,
+`arcs`, `rebuilt` and `faults` passing for all six cells and only `routed` open.
 
 signoff's `original` check requires that no cell equals a kit cell in diffusion, poly and first
 metal, however it is moved or turned. It leaves `corvane_tap` out, because it compares only cells

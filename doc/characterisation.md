@@ -121,7 +121,10 @@ An `inv_2` corner runs three processes (two table jobs and its leakage), about 1
 time on the 11 by 11 index. This is the `make lib` stage of the two runs of `bash .ci/run` on
 commit e5c565e, which took 27.2 s of CPU time at both corners on 8 cores and 24.7 s on 2 cores
 (the CI time record, `doc/ci-time.md`). The tap has no arc and no device, so it runs nothing.
-`a21oi_1` will run about five times as many processes as `inv_2`.
+In the runs of `bash .ci/run` on commit 93e8235, the six central cells ran 38 processes at both
+corners (28 table jobs and 10 leakage runs). `make lib` took 578.7 s of CPU time on 8 cores and
+534.1 s on 2 cores. `a21oi_1` runs 20 of the 28 table jobs, because `B1` has three side states for
+each edge. The tie cells run only their leakage. The cost of each cell was not measured apart.
 
 `make interpolation` is not part of CI. On a clean clone of 0d8f33e held to 2 cores, it took
 12.8 s of wall time and 23.6 s of CPU time for `inv_2` at both corners, beside 24.2 s of CPU time
