@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 Each finding of the plan's design review (R1 to R13), of its reviews after the first landing
-(R14 to R22) and after the butted-tie landing (R24 and R25), and four later cases (S1 to S4) are
+(R14 to R22) and after the butted-tie landing (R24 and R25), and six later cases (S1 to S6) are
 followed here to the fix and to the test or run that covers them. Where the cover is not built
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work) that
 will build it. R23 and R26 to R33 belong to work not started yet (the central block, the flip-flop,
@@ -11,7 +11,9 @@ the line driver and the path measure) and are entered with it.
 S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the
 project's own ``README.md`` and ``doc/linedrv.md``. S3 and S4 came from probes of the
 characterisation and latch-up landings (4cdde1c), which planted faults in the characteriser and
-in layouts outside the project and ran them through the tests and ``make latchup``.
+in layouts outside the project and ran them through the tests and ``make latchup``. S5 and S6
+came from the first runs of ``make interpolation`` and signoff's ``drc`` and ``abutment`` on the
+central cells, before 93e8235.
 
 .. list-table::
    :header-rows: 1
@@ -368,3 +370,26 @@ in layouts outside the project and ran them through the tests and ``make latchup
        ``lu1_tie_on_edge_island``, ``lu1_stub_on_column``, ``lu1_butted_source``,
        ``lu2_butted_source`` and ``lu1_butted_edge_stub``. The 24 probe faults themselves are not
        in the project, and were not run on the new deck.
+   * - S5
+     - Two side states of the ``B1`` arc of ``a21oi_1`` (``A2`` low, ``A1`` low or high) differ by
+       about 1 % in delay and about 20 % in transition. With every table taken from the state of
+       the slowest delay, the transition jumped wherever the two delays crossed, and the ``B1`` to
+       ``Y`` fall transition missed the interpolation bar (7.25 % at tt, 9.58 % at ss).
+     - moderate
+     - Each point of each table takes the greatest of the side states, the delay from the slowest
+       state and the transition and energy each from its own greatest. signoff's ``arcs`` check
+       passed both before and after the change.
+     - ``tests/test_char_assemble.py::test_each_table_takes_its_slowest_side_state`` and the fault
+       ``char_transition_from_delay_state``. ``make interpolation`` on the netlists of 93e8235:
+       40 of 40 tables within the bar (``doc/interpolation.md``).
+   * - S6
+     - A pin strap widened over the whole middle channel runs beside its neighbour for 1.64 um at
+       0.18 to 0.19 um, and M1.e asks 0.22 um for runs over 1.0 um. The kit's deck found it inside
+       ``a21oi_1`` (2 markers in the cell, 36 in the abutment array). By the same rule ``tiehi``
+       beside ``tielo`` breaks it across their abutment, because both pins then reached 0.095 um
+       from the facing edges.
+     - moderate
+     - Cells drawn after ``inv_2`` widen a strap only over the pin window, 0.80 um of the channel
+       centred on the middle pin track (Row template, section Pins and routing tracks).
+     - signoff's ``drc`` and ``abutment`` on every landing, and
+       ``tests/test_template.py::test_pin_window_centres_on_the_middle_pin_track``.

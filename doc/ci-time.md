@@ -32,7 +32,7 @@ The 2-core run is the estimate for a 2-core machine: 961 s (16 minutes) of wall 
 it in the 20 table jobs of `corvane_a21oi_1` (the characterisation guide, section Cost). The 33
 faults took 114 s (8 cores) and 314 s (2 cores) of wall time in signoff's `faults` check.
 
-pytest is still over its budget of 5 CPU minutes, at 7.7 CPU minutes on both runs. The overrun
+pytest is still over its budget of 5 CPU minutes, at 7.7 CPU minutes on 2 cores and 7.8 on 8 cores. The overrun
 stays the row `release:ci:pytest-budget` in `signoff/pending`. In the runs of 41d6d51 most of it
 was KLayout starting once per latch-up case (about 105 starts at 3.1 s of CPU time each, by
 count), which this landing did not change.

@@ -2,14 +2,15 @@
 
 The second stage has the kit's devices: 8 fingers of 0.74 um NMOS (5.92 um) and 1.12 um PMOS
 (8.96 um). The first stage has 2 fingers on each side (1.48 and 2.24 um, the devices of
-`corvane_inv_2`), so it drives the second stage at a fan-out of 4 and the input presents two
-thirds of the capacitance of the kit's three-finger first stage.
+`corvane_inv_2`), so it drives the second stage at a fan-out of 4, and `A` sees two fingers of
+gate on each side against the three of the kit's first stage.
 
 Two fingers is what lets the cell close on Metal1 alone in 13 sites. With three, the first stage's
 two drains lie on either side of a source column, and the inner node `AB` has to cross either the
 `A` strap or an `X` strap to reach the second stage's gate bar. That needs a poly or Metal2
-jumper, or a break in the diffusion, which makes the cell 15 sites wide, past the 14 sites that a
-cell may reach without a ring tie of its own (LU6).
+jumper, or a break in the diffusion between the stages. With the break, the end and pitch costs
+below give 6.82 um, 15 sites, past the 14 sites that a cell may reach without a ring tie of its
+own (LU6). Neither three-finger layout was drawn.
 
 ### Stick diagram
 

@@ -26,13 +26,14 @@ Both areas are the SIZE of the cell's LEF macro. `corvane_tiehi` takes 1.083 tim
 
 The output is driven by `MP0`, whose gate is the inner node `LOW`, and `LOW` is held at `VSS` by
 `MN0`, whose gate is the output. Neither gate is tied to a rail. In the settled state both devices
-conduct with no voltage across them, so the only standing current is gate and junction leakage,
-and no off device stands in series between the rails as in a four-device tie.
+conduct with no voltage across them, so the only standing current is gate and junction leakage.
+The kit's tie cells use four devices for the same purpose, and this pair needs 3 sites instead of 4.
 
-`LOW` has no DC path but `MN0`, so the operating point is unique: `LOW` at `VSS` and `L_HI` at `VDD`.
-Each node is also a drain of the polarity that a particle strike pulls towards the node's own level
-(`LOW` is N+ in the substrate, `L_HI` is P+ in the NWell), so a strike on either node can never flip
-the pair. `corvane_tielo` is the same pair with the other node as its pin.
+`LOW` has no DC path but `MN0`, so the operating point is unique: `LOW` at `VSS` and `L_HI` at
+`VDD`. Each node is also a drain of the polarity whose collected charge pushes it towards its own
+level (`LOW` is N+ in the substrate, `L_HI` is P+ in the NWell), so a particle strike on either node
+pushes the pair towards its settled state, not away from it. The pair has not been simulated under a
+strike. `corvane_tielo` is the same pair with the other node as its pin.
 
 ### Width budget
 
