@@ -10,8 +10,9 @@ machine, so the whole run is held to about 100 CPU minutes.
 Two runs of `bash .ci/run` on commit 93e8235 ("Central cells corvane_buf_8, corvane_a21oi_1,
 corvane_tiehi and corvane_tielo with every view"), one with all 8 cores and one held to 2 cores by
 `taskset -c 0,1`, each from a clean clone beside the working tree under `/work` with an empty
-`HOME`, one after the other on the same host. The commit after it changes only this file, the
-README, the characterisation guide and `signoff/pending`. Both runs exited with status 0, passed
+`HOME`, one after the other on the same host. The commits after it change only documents (this
+file, the README, the characterisation guide, the design review table, the cells' design notes
+and the datasheets made from them) and `signoff/pending`. Both runs exited with status 0, passed
 626 tests and ended `SIGNOFF OPEN` with only `routed` open, and both caught 33 of 33 faults.
 
 | stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
