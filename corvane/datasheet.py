@@ -15,14 +15,14 @@ sys.path.insert(0, str(ROOT))
 from corvane import tables  # noqa: E402
 from corvane.cells import SUPPLY, CellError, description, macro_size, pin_directions  # noqa: E402
 from corvane.tables import TablesError  # noqa: E402
+from corvane.char import tie_drive as tie_drive_bench  # noqa: E402
+from corvane.char.tie_drive import AGREEMENT, RAILS  # noqa: E402
 
 NANOSECOND = 1e-9
 FEMTO = 1e-15
 PICOWATT = 1e-12
 
-RAILS = {"1": "VDD", "0": "VSS"}
-DRIVE_KEYS = ("output_v", "resistance_ohm", "resistance_ac_ohm", "test_current_a")
-AGREEMENT = 0.02
+DRIVE_KEYS = tie_drive_bench.NUMBERS
 
 
 class DatasheetError(RuntimeError):

@@ -29,6 +29,12 @@ M1_END = 0.05
 POLY_ENCLOSURE = 0.07
 GATE_LENGTH = 0.13
 GATE_END = 0.18  # Gat.c, GatPoly past Activ
+# centre of a source or drain Cont column from its gate's centre (half gate, Cnt.f, half Cont)
+COLUMN = GATE_LENGTH / 2 + template_module.RULE["Cnt.f"] + CONT / 2
+STRAP_HALF = CONT / 2  # half of a Metal1 strap as wide as its Cont
+SD_HALF = 0.13  # half of the generator's source and drain Metal1
+# Metal1 reaches this far past a Via1 centre on a landing side (V1.c1 0.05 beyond the 0.19 cut)
+VIA_REACH = 0.145
 
 
 class DrawError(RuntimeError):
@@ -159,9 +165,7 @@ class Cell:
         Source and ring become one Activ, split only by the edge of the pSD frame or window.
         """
         t = self.template
-        if row not in ("nmos", "pmos"):
-            raise DrawError(f"{self.name}: no device row '{row}'")
-        low, high = getattr(t, row)
+        low, high = self._row(row)
         left = source_x < self.width / 2
         end = (source_x if left else self.width - source_x) + CONT / 2 + template_module.RULE["Cnt.f"]
         if end < t.butted_end - template_module.EPS:

@@ -1,21 +1,20 @@
 """Tie cell layout shared by corvane_tiehi and corvane_tielo."""
 
-from corvane.draw import Cell, CONT, GATE_LENGTH, M1_END, POLY_ENCLOSURE
+from corvane.draw import Cell, COLUMN, CONT, GATE_LENGTH, M1_END, POLY_ENCLOSURE, STRAP_HALF, VIA_REACH
 from corvane.template import RULE, pin_window
 
 WIDTH = 1.44
 # NMOS drain on the left plain end, PMOS drain on the right plain end, each gate 0.70 from that edge
 NMOS_GATE = 0.765
 PMOS_GATE = 0.675
-# a Cont column sits this far from the gate centre (half gate, Cnt.f, half Cont)
-COLUMN = GATE_LENGTH / 2 + RULE["Cnt.f"] + CONT / 2
-STRAP_HALF = 0.08
 RAIL_HALF = 0.13
-VIA_REACH = 0.145
+PINS = {"low": "L_LO", "high": "L_HI"}
 
 
 def build(name, pin, path=None):
     """Draw the cross-coupled tie pair; pin names the output net, 'low' (NMOS drain) or 'high' (PMOS drain)."""
+    if pin not in PINS:
+        raise ValueError(f"{name}: pin must be 'low' or 'high', not {pin!r}")
     cell = Cell(name, WIDTH)
     t = cell.template
     cell.frame()
@@ -58,19 +57,13 @@ def build(name, pin, path=None):
     if pin == "low":
         track = max(x for x in tracks if x < n_drain - STRAP_HALF)
         low_net.append((track - VIA_REACH, window[0], n_drain + STRAP_HALF, window[1]))
-        pin_net, pin_shapes, other = name_of(pin), low_net, high_net
-    elif pin == "high":
+        pin_shapes, other = low_net, high_net
+    else:
         track = min(x for x in tracks if x > p_drain + STRAP_HALF)
         high_net.append((p_drain - STRAP_HALF, window[0], track + VIA_REACH, window[1]))
-        pin_net, pin_shapes, other = name_of(pin), high_net, low_net
-    else:
-        raise ValueError(f"{name}: pin must be 'low' or 'high', not {pin!r}")
+        pin_shapes, other = high_net, low_net
     for box in pin_shapes:
-        cell.pin(pin_net, *box)
+        cell.pin(PINS[pin], *box)
     for box in other:
         cell.m1(*box)
     return cell.write(path)
-
-
-def name_of(pin):
-    return {"low": "L_LO", "high": "L_HI"}[pin]

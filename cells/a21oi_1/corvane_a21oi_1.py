@@ -6,17 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from corvane.draw import Cell, CONT, GATE_LENGTH, M1_END, POLY_ENCLOSURE  # noqa: E402
+from corvane.draw import Cell, COLUMN, CONT, M1_END, POLY_ENCLOSURE, SD_HALF, STRAP_HALF, VIA_REACH  # noqa: E402
 from corvane.template import RULE, pin_window  # noqa: E402
 
 WIDTH = 2.88
 PITCH = 0.51
 # A2, A1 and B1 from the left; the PMOS row has plain ends, so A2's gate starts 0.70 from the edge
 GATES = {"A2": 0.765, "A1": 1.275, "B1": 1.785}
-COLUMN = GATE_LENGTH / 2 + RULE["Cnt.f"] + CONT / 2
-STRAP_HALF = 0.08
-SD_HALF = 0.13
-VIA_REACH = 0.145
 # Y rises 0.435 um right of the B1 strap, not at M1.b, because Y swings against B1 and the
 # coupling counts twice in B1's input capacitance
 Y_STRAP = (2.30, 2.46)

@@ -6,19 +6,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from corvane.draw import Cell, CONT, GATE_LENGTH, M1_END, POLY_ENCLOSURE  # noqa: E402
+from corvane.draw import Cell, COLUMN, CONT, GATE_LENGTH, M1_END, POLY_ENCLOSURE, SD_HALF, VIA_REACH  # noqa: E402
 from corvane.template import RULE, pin_window  # noqa: E402
 
 WIDTH = 6.24
 PITCH = 0.51
 FIRST_GATES = (0.755, 1.265)
-COLUMN = GATE_LENGTH / 2 + RULE["Cnt.f"] + CONT / 2
 # The second stage's gate bar is contacted over the shared rail source, so that source is widened
 # until the bar keeps Gat.b from the first stage's last finger.
 BAR_CONT = FIRST_GATES[1] + GATE_LENGTH / 2 + RULE["Gat.b"] + POLY_ENCLOSURE + CONT / 2
 SECOND_GATES = tuple(round(BAR_CONT + COLUMN + k * PITCH, 3) for k in range(8))
-SD_HALF = 0.13
-VIA_REACH = 0.145
 # X joins its drain straps over the middle of the channel
 X_BAR = (2.31, 2.73)
 
