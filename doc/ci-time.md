@@ -33,6 +33,12 @@ The 2-core run is the estimate for a 2-core machine: 961 s (16 minutes) of wall 
 it in the 20 table jobs of `corvane_a21oi_1` (the characterisation guide, section Cost). The 33
 faults took 114 s (8 cores) and 314 s (2 cores) of wall time in signoff's `faults` check.
 
+A later commit, bdf9d60, moved layout constants into `corvane/draw.py` and the tie report's bounds
+into one module, and drew every GDS identical (compared shape by shape). Its 8-core `.ci/run` from
+a clean clone exited 0 with 626 tests passed, 33 of 33 faults caught and only `routed` open. Its
+stages added up to 483 s of wall time and 2082 s of CPU time, with pytest at 606 s and `make lib`
+at 675 s of CPU time, on a host busier than in the runs above. It was not run on 2 cores.
+
 pytest is still over its budget of 5 CPU minutes, at 7.7 CPU minutes on 2 cores and 7.8 on 8 cores. The overrun
 stays the row `release:ci:pytest-budget` in `signoff/pending`. In the runs of 41d6d51 most of it
 was KLayout starting once per latch-up case (about 105 starts at 3.1 s of CPU time each, by
