@@ -12,12 +12,18 @@ LIB := $(foreach corner,$(CORNERS),build/lib/corvane_$(corner).lib)
 VERILOG := $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).v)
 DATASHEETS := doc/cells
 CHAR := $(wildcard corvane/char/*.py) corvane/cells.py $(foreach cell,$(CELLS),cells/$(cell)/corvane_$(cell).toml)
+PLATFORM := build/platform/corvane
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/corvane/block/base
+BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
+BLOCK_SOURCES := block/config.mk block/corvane_block.v block/constraint.sdc block/pre_floorplan.tcl
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export TIMEFORMAT := stage time: %R s wall, %U s user, %S s system
 
-.PHONY: all venv cells lef latchup extract lib interpolation interpolation-check ties ties-check views datasheets pictures test pytest signoff pending clean
+.PHONY: all venv cells lef platform block block-timing netlist equivalence latchup extract lib interpolation interpolation-check ties ties-check views datasheets pictures test pytest signoff pending clean
 
 # Every view of every drawn cell under build/: GDS, LEF, extracted netlists and Liberty at the CI corners
 all: cells lef extract lib
@@ -44,13 +50,56 @@ lef: $(LEF)
 $(LEF) &: $(GDS) corvane/lef.py cells/*/*.cdl | venv
 	$(PYTHON) corvane/lef.py --out build/lef --site $(CELLS)
 
-# Our latch-up rules (rules/latchup.drc) on every cell, with the template's numbers as -rd options
+# Write the ORFS platform of our cells from the template and the committed LEF and Liberty
+platform: $(PLATFORM)/config.mk
+
+$(PLATFORM)/config.mk: corvane/platform.py $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) tech/template.toml | venv
+	$(PYTHON) corvane/platform.py --out $(PLATFORM) $(CELLS)
+
+# Place and route the central block, always from an empty work folder, because the flow
+# does not rerun a step whose hook file changed
+block: $(BLOCK_GDS)
+
+$(BLOCK_GDS): $(PLATFORM)/config.mk $(BLOCK_SOURCES)
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) > $(BLOCK)/flow.out 2>&1 \
+	    || { tail -40 $(BLOCK)/flow.out; echo "block: the flow failed, log in $(BLOCK)/flow.out"; exit 1; }
+	@echo "block: flow steps (wall s, user s, system s)"
+	@for log in $(BLOCK)/logs/corvane/block/base/*.log; do \
+	    sed -n 's/^Elapsed time: \([0-9:.]*\).*user \([0-9.]*\) sys \([0-9.]*\).*/\1 \2 \3/p' $$log | tail -1 \
+	        | awk -v step=$$(basename $$log .log) '{ n = split($$1, part, ":"); wall = 0; \
+	            for (k = 1; k <= n; k++) wall = wall * 60 + part[k]; printf "  %-24s %8.2f %8.2f %8.2f\n", step, wall, $$2, $$3 }'; \
+	done
+
+# Time the routed block at both CI corners with OpenSTA on our Liberty, and check each corner's
+# worst path against the Liberty tables
+block-timing: $(BLOCK_GDS) | venv
+	$(PYTHON) -m block.timing time --results $(BLOCK_RESULTS) --liberty-dir lib \
+	    --orfs $(BLOCK)/logs/corvane/block/base/6_report.json --out $(BLOCK)/timing
+
+# Regenerate the block's structural netlist, and prove it equal to the behavioural RTL
+netlist: | venv
+	$(PYTHON) block/netlist.py
+
+equivalence: | venv
+	$(PYTHON) block/equivalence.py
+
+# Our latch-up rules (rules/latchup.drc) on every cell and on the routed block, with the template's
+# numbers as -rd options. The cells run first, so that a cell's verdict stands even when the block
+# cannot be built.
 latchup: $(GDS) build/latchup/template.rd
-	@passed=0; cells=0; for cell in $(foreach cell,$(CELLS),corvane_$(cell)); do \
-	    cells=$$((cells + 1)); \
+	@passed=0; layouts=0; for cell in $(foreach cell,$(CELLS),corvane_$(cell)); do \
+	    layouts=$$((layouts + 1)); \
 	    klayout -b -r rules/latchup.drc -rd input=build/gds/$$cell.gds -rd report=build/latchup/$$cell.lyrdb \
 	        $$(cat build/latchup/template.rd) && passed=$$((passed + 1)); \
-	done; echo "latchup: $$passed of $$cells cells pass LU1 to LU6"; test $$passed -eq $$cells
+	done; \
+	layouts=$$((layouts + 1)); \
+	$(MAKE) --no-print-directory block && \
+	    klayout -b -r rules/latchup.drc -rd input=$(BLOCK_GDS) -rd topcell=corvane_block -rd block=1 \
+	        -rd report=build/latchup/corvane_block.lyrdb $$(cat build/latchup/template.rd) && passed=$$((passed + 1)); \
+	echo "latchup: $$passed of $$layouts layouts (cells and block) pass LU1 to LU6"; test $$passed -eq $$layouts
 
 build/latchup/template.rd: tech/template.toml corvane/template.py | venv
 	mkdir -p build/latchup
@@ -101,18 +150,21 @@ pictures: cells | venv
 # What CI runs, each stage timed
 test: | venv
 	time $(MAKE) --no-print-directory cells lef
+	time $(MAKE) --no-print-directory equivalence
+	time $(MAKE) --no-print-directory block
 	time $(MAKE) --no-print-directory latchup
 	time $(MAKE) --no-print-directory extract
 	time $(MAKE) --no-print-directory lib
 	time $(MAKE) --no-print-directory interpolation-check
 	time $(MAKE) --no-print-directory ties-check
+	time $(MAKE) --no-print-directory block-timing
 	time $(MAKE) --no-print-directory pytest
 	time $(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pytest: | venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all block
 	signoff run signoff/corvane.toml
 
 pending:

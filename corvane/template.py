@@ -391,6 +391,7 @@ def latchup_values(t):
         "psd_window_high": t.psd_window[1],
         "psd_window_inset": t.psd_window_inset,
         "ring_reach": RULE["LU.d"],
+        "site_width": t.site_width,
     }
 
 

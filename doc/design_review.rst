@@ -2,11 +2,13 @@ Design review findings
 ======================
 
 Each finding of the plan's design review (R1 to R13), of its reviews after the first landing
-(R14 to R22) and after the butted-tie landing (R24 and R25), and six later cases (S1 to S6) are
+(R14 to R23) and after the butted-tie landing (R24 and R25), and six later cases (S1 to S6) are
 followed here to the fix and to the test or run that covers them. Where the cover is not built
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work) that
-will build it. R23 and R26 to R33 belong to work not started yet (the central block, the flip-flop,
-the line driver and the path measure) and are entered with it.
+will build it. R26 to R33 belong to work not started yet (the flip-flop, the line driver and the
+path measure) and are entered with it. The block rows (R3, R4, R6, R10, R16, R20 and R23) name the
+``.ci/run`` of LANDING, where ``make block`` placed and routed the central block and signoff's
+``routed`` check passed every item.
 
 S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the
 project's own ``README.md`` and ``doc/linedrv.md``. S3 and S4 came from probes of the
@@ -57,17 +59,23 @@ central cells, before 93e8235.
        default), and in floorplan it runs ``repair_timing`` with sizing. The instantiated
        ``buf_8`` can vanish and a cell can be resized, and the ``routed`` check then fails.
      - serious
-     - A ``PRE_FLOORPLAN_TCL`` hook sets ``set_dont_touch`` on the instantiated cells. The block
-       target counts the masters in ``6_final.odb`` and fails if a row cell is missing.
-     - Not built yet. The master count and ``routed`` come with the block (step 5). ``routed``
-       fails today and is a row in ``signoff/pending``.
+     - The ``PRE_FLOORPLAN_TCL`` hook ``block/pre_floorplan.tcl`` sources the platform's
+       ``global_connect.tcl`` and then sets ``set_dont_touch`` on every instance. signoff's
+       ``routed`` check judges that the block uses every row cell as now drawn, so the project
+       keeps no count of its own.
+     - signoff ``routed`` (items ``uses/*`` pass for all six cells). The final database held the
+       netlist's 230 cells by master (104 ``a21oi_1``, 82 ``tielo``, 17 ``inv_2``, 15 ``tiehi``,
+       12 ``buf_8``) and 941 ``tap`` fillers, read with OpenROAD. The hook's order is held by
+       ``tests/test_block.py::test_hook_connects_supplies_before_touching``.
    * - R4
      - Metal1 follow-pins alone leave ``VDD`` and ``VSS`` in separate pieces on alternating rows,
        and LVS of the routed block fails.
      - serious
-     - The generated ``pdn.tcl`` adds straps that join every row's rails into one ``VDD`` and one
-       ``VSS`` net, and adds supply pins.
-     - Not built yet. LVS of the routed block in ``routed`` comes with the block (step 5).
+     - The generated ``pdn.tcl`` adds Metal4 straps (1.20 um every 15.36 um) that join every row's
+       Metal1 follow-pins into one ``VDD`` and one ``VSS`` net and are the block's supply pins.
+     - signoff ``routed`` LVS on the block (900 devices matched). Each supply net held five Metal4
+       straps and one pin, read from ``6_final.odb`` with OpenROAD.
+       ``tests/test_platform.py::test_power_grid_follows_the_rails`` holds the grid's settings.
    * - R5
      - A driver supplied from ``VDD`` runs at the corner's ``vdd`` (1.08 V at the slow corner),
        and its inputs only reach ``vdd``. The 3.3 V PMOS pair then never turns off and the
@@ -90,8 +98,9 @@ central cells, before 93e8235.
        One site apart they report Act.b (10 markers, main deck) and pSD.b (5 markers, extra rule
        set), two sites apart NW.b (1 marker). Abutted and three sites apart they are clean. The
        table is in ``doc/template.md`` (The horizontal frame). ``corvane_tap`` passes ``drc`` and
-       ``abutment`` in ``signoff run``. The platform's gap filling and kit DRC on the routed block
-       are not built yet (step 5).
+       ``abutment`` in ``signoff run``. On the routed block, where the platform's ``FILL_CELLS``
+       put 941 ``corvane_tap`` into the gaps, signoff ``routed`` ran the kit's KLayout deck with no
+       violation.
    * - R7
      - Magic prints generator errors and still exits with status 0, and it clamps W and L
        silently to the device minimum (0.45 um for ``sg13_hv_nmos``). A device cache shared by
@@ -141,8 +150,9 @@ central cells, before 93e8235.
      - serious
      - ``WORK_HOME`` is set to ``build/block`` (and ``build/compare``). ``.gitignore`` covers
        ``build/``, ``*.gds``, ``*.odb``, ``*.spef``, ``*.def``, ``*.log`` and ``*.raw``.
-     - The ``.gitignore`` entries are in place. The block and its ``WORK_HOME`` setting are not
-       built yet (step 5).
+     - ``make block`` runs the flow with ``WORK_HOME=build/block`` from an emptied folder. At its
+       end ``.ci/run`` fails if ``git status`` shows any file that the run wrote outside the
+       ignored paths.
    * - R11
      - A height fixed from ``inv_2`` alone leaves too few Metal1 tracks for the internal nets of
        ``mux2_1`` and ``dfrbp_1``, because GatPoly never crosses a ring. The height would change
@@ -197,9 +207,11 @@ central cells, before 93e8235.
      - Once ``fill`` and weaker buffers exist, synthesis may leave out ``tap``, ``inv_2`` or
        ``buf_8``, and ``routed`` fails.
      - serious
-     - The block's RTL instantiates every row cell by hand, under ``set_dont_touch`` after
-       ``global_connect``.
-     - Not built yet. signoff ``routed`` on every landing once the block exists (step 5).
+     - The block is a structural netlist that instantiates every row cell with a device by hand,
+       under ``set_dont_touch`` after ``global_connect``. ``corvane_tap`` is the filler until
+       ``fill`` exists, and then both are filler cells.
+     - signoff ``routed`` in every ``.ci/run``. ``tests/test_block.py::
+       test_netlist_uses_every_row_cell_with_a_device`` fails when a master leaves the netlist.
    * - R17
      - Counting the kit's stepped growth of tie Activ (steps of 0.21 um) put the ring-reach limits
        at 15 and 19 sites. Measured as a path, the N+ ring reaches 6.08 um at 15 sites and the P+
@@ -237,9 +249,11 @@ central cells, before 93e8235.
      - The five central cells hold no flip-flop, so a first block of an LFSR and a counter cannot
        be built before ``dfrbp_1``.
      - serious
-     - The central block is combinational (an adder and a comparator) timed against a virtual
-       clock. ``dfrbp_1`` adds registers to it later.
-     - Not built yet. signoff ``routed`` on the combinational block (step 5).
+     - The central block is combinational (an 8-bit adder and comparator of 230 cells) timed
+       against a virtual clock of 10 ns with 2 ns input and output delays. ``dfrbp_1`` adds
+       registers to it later.
+     - signoff ``routed`` on the combinational block, and ``make block-timing`` (fmax 154.698 MHz
+       at ``tt_1p20V_25C`` and 126.036 MHz at ``ss_1p08V_125C``, ``doc/block.md``).
    * - R21
      - On the kit's 7 by 7 index, bilinear interpolation reads ``inv_2`` up to 18 % fast between
        grid points at light load, and a denser index costs characterisation time. At 11 by 11
@@ -267,6 +281,20 @@ central cells, before 93e8235.
      - ``tests/test_tables.py``, ``tests/test_verilog.py`` and ``tests/test_datasheet.py``, on
        ``tests/cases/tables_dense_case.lib`` (an 11 by 11 index with 0.1296 pF at the eighth load)
        and on indices without the slew or the load, which must fail.
+   * - R23
+     - yosys-abc stops with the ``Nf_ManCutMatch`` assertion (status 6) on a library of only
+       ``inv_2``, ``buf_8``, ``a21oi_1``, ``tiehi`` and ``tielo``, because none is a two-input
+       gate, so the central block cannot be synthesised from RTL onto the central cells. With
+       ``nand2_1`` added ABC maps, but the flow's ``insbuf`` then adds ``buf_1``.
+     - serious
+     - ``block/netlist.py`` writes the block as a structural netlist of our cells (NAND and NOR
+       from ``a21oi_1`` with a tie on one input), which Yosys reads with nothing to map.
+       ``block/equivalence.py`` proves it equal to the behavioural RTL by a SAT proof over every
+       input. ``MIN_BUF_CELL_AND_PORTS`` and ``ABC_DRIVER_CELL`` name ``corvane_buf_8``.
+     - ``tests/test_block.py``: the proof passes on the committed netlist and fails on three
+       netlists with one gate changed, on a missing or garbled netlist and on one without an
+       output, and the committed netlist must equal the generator's output. signoff ``routed``
+       on the structural block. The kit's restricted run is not built yet (step 6).
    * - R24
      - In the kit's deck, Activ under drawn nSD is N+ even where pSD covers it (``NAct`` in the
        maximal deck). nSD over part of a P+ ring, over the band or drawn around the NMOS so that it

@@ -9,9 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from corvane import template
+from tests.cases import latchup_blocks as blocks
 from tests.cases import latchup_cases as cases
 from tests.cases import latchup_frames as frames
 from tests.cases import plain_inv_2
@@ -22,6 +24,7 @@ GDS = ROOT / "build/gds"
 INV_2 = GDS / "corvane_inv_2.gds"
 TAP = GDS / "corvane_tap.gds"
 RULES = ["LU1", "LU2", "LU3", "LU4", "LU5", "LU6"]
+BLOCK = ["-rd", "block=1"]
 LINE = re.compile(r"^(LU\d) (pass|FAIL) (\S+): markers (\d+) \(([^)]*)\); ")
 
 
@@ -269,3 +272,117 @@ def test_rd_options_garbled_template():
     done = run_rd(str(ROOT / "tests/cases/garbled.toml"))
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+# blocks of placed row cells, in block mode
+
+
+def markers(report):
+    """Every marker of a report as (category, bounding box in um)."""
+    database = rdb.ReportDatabase("")
+    database.load(str(report))
+    found = []
+    for item in database.each_item():
+        category = database.category_by_id(item.category_id()).name()
+        for value in item.each_value():
+            assert value.is_polygon(), f"{category}: marker is not a polygon"
+            found.append((category, value.polygon().bbox()))
+    return found
+
+
+def touches(box, window):
+    x1, y1, x2, y2 = window
+    return box.right >= x1 and box.left <= x2 and box.top >= y1 and box.bottom <= y2
+
+
+@pytest.fixture(scope="module")
+def block_runs(tmp_path_factory):
+    """Each block drawn and run once in block mode, in parallel, each in its own folder."""
+    for name in blocks.LOGIC + [blocks.TAP]:
+        need(GDS / f"{name}.gds")
+    base = tmp_path_factory.mktemp("blocks")
+    makers = {"small": blocks.small, "faults": blocks.faults, "placement": blocks.placement_faults,
+              "no_row_cell": blocks.no_row_cell}
+
+    def one(name):
+        folder = base / name
+        folder.mkdir()
+        gds = folder / f"{name}.gds"
+        made = makers[name](gds)
+        code, output = run_deck(gds, folder, rd_options() + BLOCK)
+        return name, (made, code, output, folder / "report.lyrdb")
+
+    print(f"running the deck on {len(makers)} blocks")
+    with ThreadPoolExecutor(max_workers=len(makers)) as pool:
+        return dict(pool.map(one, makers))
+
+
+def test_small_block_passes(block_runs):
+    _, code, output, report = block_runs["small"]
+    assert code == 0, output
+    assert all(sum(parts.values()) == 0 for parts in counts(output).values())
+    assert "block corvane_block: 46 row cells in 4 rows, 0 gaps" in output
+    assert "latchup PASS corvane_block" in output
+    assert markers(report) == []
+
+
+def test_fault_block_verdict(block_runs):
+    _, code, output, _ = block_runs["faults"]
+    assert code != 0, output
+    wanted = sorted({rule for parts in blocks.FAULTS.values() for rule in parts})
+    assert "latchup FAIL corvane_block: " + " ".join(wanted) in output
+    found = {rule for rule, parts in counts(output).items() if sum(parts.values())}
+    assert sorted(found) == wanted
+
+
+@pytest.mark.parametrize("fault", list(blocks.FAULTS))
+def test_block_fault(block_runs, fault):
+    windows, _, output, report = block_runs["faults"]
+    seen = {category for category, box in markers(report) if touches(box, windows[fault])}
+    want = {f"{rule} {part}" for rule, parts in blocks.FAULTS[fault].items() for part in parts}
+    assert seen == want, output
+
+
+def test_block_markers_lie_in_fault_windows(block_runs):
+    windows, _, _, report = block_runs["faults"]
+    found = markers(report)
+    assert found
+    for category, box in found:
+        homes = [fault for fault, parts in blocks.FAULTS.items()
+                 if touches(box, windows[fault]) and category in {f"{rule} {part}" for rule, items in parts.items()
+                                                                  for part in items}]
+        assert homes, f"{category} marker at {box} lies in no fault window that expects it"
+
+
+@pytest.mark.parametrize("fault", blocks.PLACEMENTS)
+def test_block_placement_fault(block_runs, fault):
+    messages, code, output, _ = block_runs["placement"]
+    assert code != 0, output
+    assert messages[fault] in output
+    assert "placement problems (listed above)" in output
+    assert "latchup PASS" not in output
+    assert not any(line.startswith("LU") for line in output.splitlines())
+
+
+def test_block_without_row_cell(block_runs):
+    _, code, output, _ = block_runs["no_row_cell"]
+    assert code != 0
+    assert "corvane_block holds no row-cell instance" in output
+    assert "latchup PASS" not in output
+
+
+def test_block_missing(tmp_path):
+    code, output = run_deck(tmp_path / "6_final.gds", tmp_path, rd_options() + BLOCK)
+    assert code != 0
+    assert "is missing" in output
+    assert "latchup PASS" not in output
+
+
+def test_block_cut_short(block_runs, tmp_path):
+    _, _, _, report = block_runs["small"]
+    data = (report.parent / "small.gds").read_bytes()
+    gds = tmp_path / "6_final.gds"
+    gds.write_bytes(data[: len(data) // 2])
+    code, output = run_deck(gds, tmp_path, rd_options() + BLOCK)
+    assert code != 0
+    assert "latchup PASS" not in output

@@ -42,13 +42,15 @@ You need the tools below on `PATH`, with `PDK_ROOT` pointing at the folder that 
 | KLayout 0.30 (`klayout` on `PATH`) | our latch-up rules, `rules/latchup.drc` |
 | ngspice 45 | characterisation, with the kit's models and OSDI files under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice` |
 | Python 3.11 with `venv` | layout scripts (klayout.db), LEF writer, characteriser, Liberty reading (`liberty-parser`), tests |
+| OpenROAD-flow-scripts (`FLOW_HOME`, default `/opt/orfs/flow`) with its `ihp-sg13g2` platform | placing and routing the central block, whose technology LEF the platform copies |
+| OpenROAD, Yosys and OpenSTA (`openroad`, `yosys`, `sta`) | the flow, the block's equivalence proof, and timing the block at both CI corners |
 | GNU make | the build |
 
 Two commands cover normal work:
 
 ```
 make          # the library: every view of every drawn cell under build/
-make test     # what CI runs: the library, latch-up rules, the interpolation and tie drive reports, pytest, signoff, then signoff/pending
+make test     # what CI runs: the library, the routed block, latch-up rules, the reports, pytest, signoff, then signoff/pending
 ```
 
 `make` creates `.venv` from `requirements.txt` on its first run. It then draws every cell into
@@ -64,7 +66,11 @@ The other targets build or check one part:
 | `make all` | the same as `make` |
 | `make venv` | creates `.venv` from `requirements.txt` |
 | `make cells`, `make lef` | GDS and LEF only |
-| `make latchup` | our latch-up rules LU1 to LU6 on every cell GDS |
+| `make latchup` | our latch-up rules LU1 to LU6 on every cell GDS and on the routed block's GDS |
+| `make platform` | writes the ORFS platform of our cells to `build/platform/corvane` |
+| `make block` | places and routes the central block into `build/block` (the block guide, `doc/block.md`) |
+| `make block-timing` | times the routed block at both CI corners with OpenSTA and checks its worst paths against the Liberty tables |
+| `make netlist`, `make equivalence` | regenerates the block's structural netlist, and proves it equal to its RTL |
 | `make extract`, `make lib` | extracted netlists, and Liberty at the CI corners from them |
 | `make interpolation` | simulates the centre of every table cell and writes `doc/interpolation.md` |
 | `make interpolation-check` | fails when `doc/interpolation.md` no longer matches the netlists, index or characteriser |
@@ -139,12 +145,14 @@ both heights.
 ## Latch-up rules
 
 The kit's DRC deck checks latch-up only as tie distances. `rules/latchup.drc` checks the rings
-themselves, and `make latchup` runs it on every cell GDS. It requires every junction to lie in a
+themselves, and `make latchup` runs it on every cell GDS and, in block mode, on the routed block's
+GDS. It requires every junction to lie in a
 closed ring of full width tied to the right rail (LU1, LU2), keeps N+ and P+ junctions apart
 (LU3), holds NWell and pSD to the template (LU4), keeps GatPoly off the rings (LU5) and bounds how
 far each ring reaches from its ties (LU6). It splits Activ into N+ and P+ as the kit's deck does,
-so nSD drawn over a P+ ring narrows it even where pSD covers it too. Any marker fails the target. The deck takes one row
-cell and does not run on a block yet.
+so nSD drawn over a P+ ring narrows it even where pSD covers it too. On a block, the rules see the
+rings, rails, wells and implants of abutting cells and neighbouring rows merged, and every placed
+cell must sit on the row and site grid. Any marker fails the target.
 
 The latch-up rules guide (`doc/latchup.md`) describes how the deck classes the layout, each rule
 and its limits, and the cases and faults that test it.

@@ -22,7 +22,8 @@ klayout -b -r rules/latchup.drc -rd input=CELL.gds [-rd topcell=NAME] [-rd repor
 ```
 
 Without `topcell` the deck takes the only top cell, and a file with two top cells fails. The cell
-must be a row cell, whose `prBoundary` runs from the origin to the template height.
+must be a row cell, whose `prBoundary` runs from the origin to the template height. With
+`-rd block=1` the input is a placed block of row cells instead (see Running the deck on a block).
 
 The deck uses these numbers:
 
@@ -32,8 +33,73 @@ The deck uses these numbers:
 | `n_to_p_min` | 2.64 | `tech/template.toml`, the least NMOS to PMOS Activ distance of the template | LU3 |
 | `ring_reach` | 6.00 | the kit's rule LU.d, in `corvane/template.py` | LU6 |
 | `height`, `nwell_*`, `psd_*` | the template's | `tech/template.toml` | LU4, and the row-cell check |
+| `site_width` | 0.48 | `tech/template.toml` | the placement check of a block |
 
 The row template guide (`doc/template.md`) gives the rule behind each template value.
+
+## Running the deck on a block
+
+`make latchup` also runs the deck on the routed block that ORFS writes, with `-rd block=1`:
+
+```
+klayout -b -r rules/latchup.drc -rd block=1 -rd input=build/block/results/corvane/block/base/6_final.gds \
+    -rd topcell=corvane_block -rd report=build/latchup/corvane_block.lyrdb $(cat build/latchup/template.rd)
+```
+
+In block mode every `prBoundary` (189/4) below the top cell is one placed row cell. The top cell's
+own `prBoundary` is the die area, which the ORFS layer map writes to the same layer, and the deck
+passes over it. The rules then run on the whole block, so they see what no single cell shows: rings
+that merge across abutting cells and across the shared rail of two flipped rows, N+ and P+
+junctions of neighbouring cells, and the NWell and pSD of all rows together. Vias, straps and
+routing above Metal1 do not enter any rule.
+
+Before any rule runs, the deck checks where each row cell is placed. A cell that breaks one of the
+requirements below is printed on a `placement:` line with its master, ORFS instance name, lower
+left corner and orientation, and the deck then stops with an error. A block with no row cell stops
+it as well.
+
+| requirement | printed as |
+|---|---|
+| the cell's `prBoundary` is one box from the origin to the row height | not a row cell |
+| its width is a whole number of sites (`site_width`) | not a whole number of sites wide |
+| it is not scaled, and it lies on the database grid | scaled or off the database grid |
+| its orientation is R0, MX, MY or R180 | turned |
+| its lower edge lies a whole number of rows (5.46 um) above y 0 | off the row grid |
+| its left edge lies on the site grid that most cells of the block share | off the site grid |
+| every cell of a row is flipped, or none is | holds flipped and unflipped cells |
+| two rows that touch are flipped about their shared rail | not flipped about their shared rail |
+| no two cells of a row overlap | overlaps |
+
+The row grid starts at y 0 because the floorplan puts the core's lower edge on a multiple of the
+row height. A block whose core starts elsewhere fails on every cell.
+
+LU4 maps the template's NWell box, pSD frame, PMOS window and NMOS window of every cell into the
+block through the cell's transformation, and compares the block's NWell and pSD with their union.
+In block mode LU4 has a fourth part, `row gap`, which marks every gap between two cells of a row.
+The platform fills each gap with `corvane_tap`, because a gap of one site breaks the kit's Act.b
+and pSD.b and a gap of two sites breaks NW.b. An empty site is marked even where the NWell and pSD
+of its neighbours still match the template, as they do across a single site.
+
+The report of a block holds every marker flat, at its place in the block. A marker inside a row
+cell is therefore not attached to a master that many instances share.
+
+The deck took the CPU times below, as user plus system time of one KLayout run on an 8-core
+host. Runs of the same layout varied by up to a factor of two on that host, so each figure is the
+least of eight runs. KLayout takes 2.75 s of it to start with an empty script.
+
+| layout | row cells | CPU (s) |
+|---|---:|---:|
+| `corvane_inv_2` | 1 | 3.02 |
+| `corvane_buf_8` | 1 | 3.10 |
+| `corvane_a21oi_1` | 1 | 2.87 |
+| `corvane_tiehi` | 1 | 2.94 |
+| `corvane_tielo` | 1 | 3.03 |
+| `corvane_tap` | 1 | 2.96 |
+| frame of 250 real cells in 14 rows, taps in every gap (`large` in `tests/cases/latchup_blocks.py`) | 962 | 7.60 |
+| routed `corvane_block` as built in the work tree, 230 real cells and 941 taps in 13 rows | 1171 | 7.14 |
+
+Before the tiles, LU6 alone took about 70 s of CPU time on the 250-cell frame, almost all of it in
+drawing and subtracting disks along the bands and middle segments that run the length of a row.
 
 ## How the deck classes Activ
 
@@ -69,6 +135,13 @@ A rail is the Metal1 shape that carries the rail's label (text on Metal1, 8/25) 
 whole bottom edge of the cell (`VSS`) or its whole top edge (`VDD`). A label on a stray piece of
 Metal1 ties nothing.
 
+In a block the rail of each rail line must cover the line along every row that shares it, from
+the first cell of the row to the last. The follow-pins join the rails of the cells into one such
+shape per line. Metal1 cut across anywhere along a row, in the cells' rail and in the follow-pin,
+leaves the whole line without a rail and unties every ring on it, as a split rail does in a cell.
+A rail narrowed to a neck still ties as long as the neck covers the cell edge, which is the rail's
+centre line.
+
 A ring is tied when it holds a Cont that lies wholly inside the tie Activ and wholly under the
 rail. For this test the rail is found on Metal1 shrunk by 1 nm, so Metal1 that meets the rail only
 at a corner point ties nothing. A ring is on the wrong rail when any Cont overlaps both its tie
@@ -82,7 +155,7 @@ joins them.
 | LU1 | Every N+ junction lies in a closed P+ ring tied to `VSS`. A band of `ring_width` around the ring's hole is all tie Activ, no P+ tie Cont touches the `VDD` rail, and no P+ island lies in the hole. | open, untied, narrow, on VDD, island |
 | LU2 | Every P+ junction lies in a closed N+ ring tied to `VDD`, with the same width rule. No N+ tie Cont touches the `VSS` rail, and no N+ island lies in the hole. | open, untied, narrow, on VSS, island |
 | LU3 | N+ and P+ junctions are at least `n_to_p_min` apart. | near, touching |
-| LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and other pSD lies only in the PMOS window or the NMOS window. | nwell, frame open, psd outside |
+| LU4 | NWell is exactly the template's box. The pSD frame is fully drawn, and other pSD lies only in the PMOS window or the NMOS window. In a block, these are the union of every cell's, and no row leaves a gap. | nwell, frame open, psd outside, and row gap in a block |
 | LU5 | No GatPoly lies over tie Activ. | over ring |
 | LU6 | Every point of tie Activ lies within `ring_reach` (6.00 um) of a Cont that ties its ring, along a path inside the tie Activ. | P+ ring, N+ ring |
 
@@ -105,18 +178,39 @@ to the farthest point of each template ring. Elsewhere a path can come out a lit
 short. A path does not pass through a point where two parts of the tie meet only at a corner, as
 in LU1.
 
+In a block the rings of a row form one tie polygon with a hole per cell, and the two rows about a
+shared rail share its band, so paths run from cell to cell. The band and middle segments of a row
+then become long pieces with a corner at every cell edge. The deck cuts each such box into tiles of
+at most 1 um. It draws nothing for a tile whose vertices all lie within the inner circle of one
+corner's disk, or of one source grown by its reach, because that disk or grown source covers the
+convex tile whole. For every other tile it draws only the disks and sources that reach it. The
+marks are therefore those of drawing every disk over the whole piece.
+
 A cell whose rings are tied only through the band Cont can be at most 14 sites wide. The row
 template guide (`doc/template.md`, section Ring reach) gives the reach of each ring by cell width,
 and the ring ties that a wider cell must carry.
 
 ## What the deck does not check
 
-The deck takes one row cell. It does not run on a block yet. LU6 links every pair of corners of a
-convex piece, and it has not been run on a layout of a block's size (row `release:block:latchup`
-of `signoff/pending`).
-
 A ring tied to its rail through Metal2 is reported as untied, because the rule asks for the joint
-on Metal1.
+on Metal1. In a block this also holds for the via stacks of the power grid: a rail line cut on
+Metal1 unties its rings even where the straps above would still connect both halves.
+
+In a block, LU1 and LU2 judge a merged ring as a whole, so one tie anywhere on it ties every cell
+that shares it. A cell whose own ties are missing then fails only LU6, and only when its ring lies
+farther than 6.00 um from the ties of its neighbours.
+
+A placed cell is found by its `prBoundary`. A cell without one, such as a macro drawn without that
+layer, is not checked for its placement, and its NWell and pSD show up under LU4 as drawn outside
+the template.
+
+LU6 links every pair of corners of a convex piece, and the band of a row is one piece that holds a
+corner for every cell edge along it. Its cost therefore grows with the square of the cells in a
+row. Rows of about 40 cells and taps, as in the blocks above, take well under a second. Rows many
+times longer have not been run.
+
+The site grid of a block is the one that most cells share, not the rows of the DEF. Every cell off
+that grid fails, which is the safe side when a whole row sits on another phase.
 
 LU4 allows pSD anywhere in the NMOS window, which the tap fills, and it does not require the PMOS
 window. A PMOS drain left outside pSD is an N+ island under LU2, and a gate over N+ Activ fails
@@ -128,11 +222,10 @@ not seen by any rule here.
 
 ## Tests
 
-`tests/test_latchup.py` runs the deck on edited cells and on frame-only cells, each in a folder
-of its own and all in parallel. It reads `build/gds/corvane_inv_2.gds` and
-`build/gds/corvane_tap.gds`, and it draws `plain_inv_2` once from the device cache, so run
-`make cells` first. Each case names the rule parts that must report markers, and a case with none
-must pass.
+`tests/test_latchup.py` runs the deck on edited cells, on frame-only cells and on blocks, each in
+a folder of its own and all in parallel. It reads the cell GDS under `build/gds` and draws
+`plain_inv_2` once from the device cache, so run `make cells` first. Each case names the rule
+parts that must report markers, and a case with none must pass.
 
 ### Edited cells
 
@@ -201,6 +294,51 @@ on its own. Every other rule must pass on them, except LU4 on the pSD of the two
 | `p_stub_inside`, `p_stub_beyond` | 14-site frame with a P+ stub from the side column whose far end lies 5.5 nm inside or 4.5 nm beyond the limit | none, P+ ring |
 | `p_tail_edge`, `p_tail_corner` | 14-site frame with P+ Activ beyond the band's end, joined along 5 nm or only at a corner point | none, P+ ring |
 
+### Blocks
+
+`tests/cases/latchup_blocks.py` places real cells from `build/gds` and frame-only cells into
+blocks as ORFS writes them: a top cell `corvane_block` with the die area on `prBoundary`, odd rows
+flipped (MX), some cells mirrored (MY or R180), taps in every gap, Metal1 follow-pins over every
+rail, Via1 to Via3 stacks under Metal4 straps, and random signal wires on Metal2 to Metal5. Four
+blocks run in one KLayout start each.
+
+| block | content | must report |
+|---|---|---|
+| small | four rows of real cells and taps, the top one flipped | nothing, `latchup PASS` |
+| faults | five rows with the planted faults below | each fault's parts in its window, and no marker outside a window that expects it |
+| placement | five rows with ten placement faults | every fault's `placement:` line, and no rule line |
+| no row cell | die area, follow-pins, power grid and wires only | holds no row-cell instance |
+
+The fault block holds these faults, far enough apart that each one's markers lie in a window of its
+own.
+
+| fault | planted fault | must report |
+|---|---|---|
+| `lu6_one_cell_bare` | a `corvane_buf_8` without P+ band Cont in a butted row of `corvane_inv_2` | none, its neighbours' ties reach it |
+| `lu6_two_cells_bare` | two such `corvane_buf_8` side by side | LU6 P+ ring |
+| `lu6_stub_inside`, `lu6_stub_beyond` | 14-site frame without P+ band Cont, with a P+ stub from its left column whose far end lies 4.95 nm inside or 5.04 nm beyond the limit from a Cont of the neighbouring frame | none, LU6 P+ ring |
+| `lu6_tied_stub_inside`, `lu6_tied_stub_beyond` | 14-site frame with a P+ stub that holds a Cont of its own, strapped to `VSS`, and ends 4.97 nm inside or 5.03 nm beyond the limit along the stub | none, LU6 P+ ring |
+| `vss_rail_neck` | `VSS` rail, in the cell and in the follow-pin, narrowed to 10 nm about its centre line over 0.10 um | none |
+| `vdd_rail_cut` | `VDD` rail cut across by 5 nm at a cell's left edge, in the cell and in the follow-pin | LU2 untied, LU6 N+ ring over the row |
+| `gap_one_site` | one site left empty in a flipped row | LU4 row gap |
+| `gap_two_sites_nwell` | two sites left empty, with NWell drawn across them | LU4 row gap and nwell |
+| `psd_column_from_neighbour` | a `corvane_inv_2` without its left pSD column, which its neighbour's pSD covers | none |
+| `psd_column_narrow_at_row_end` | the last cell of a flipped row with its outer pSD column 5 nm narrow | LU4 frame open |
+| `nwell_up_in_flipped_row` | a frame in a flipped row with its NWell edge 5 nm short | LU4 nwell |
+| `lu3_near_across_cells`, `lu3_apart_across_cells` | an N+ diode in one frame and a P+ diode in the next, 2.636 or 2.640 um apart corner to corner | LU3 near, none |
+| `n_middle_tie_rail`, `n_middle_tie_island`, `n_middle_tie_corner` | 15-site frame with a Cont on the N+ middle segment, strapped to `VDD`, on a Metal1 island labelled `VDD`, or on Metal1 that meets the strap to the rail only at a corner point | none, LU6 N+ ring, LU6 N+ ring |
+
+The placement block holds a cell 5 nm above the row grid, a cell 5 nm right of the site grid, a
+cell scaled by 2, a cell turned by 90 degrees, an unflipped cell in a flipped row, a whole row half
+a row up, two touching rows both unflipped, two cells overlapping by two sites, a cell 3.78 um high
+and a cell 5 nm narrower than four sites.
+
+The deck must also fail in block mode on a missing block GDS and on one cut short.
+
+The faster LU6 was checked on a frame of 250 real cells and taps in 14 rows, which
+`python -m tests.cases.latchup_blocks OUT.gds` writes, and on the routed block. Both pass. The
+frame is not part of the tests, because pytest is already over its budget.
+
 ### Deck faults
 
 Each frame test and each test of `ring_reach` was run against deck faults planted by hand, and
@@ -220,12 +358,39 @@ The nSD cases were run by hand against four faults in the deck's classing of Act
 failed at least one of them: nSD ignored where pSD is drawn (3 cases failed), nSD block not read
 (1), Activ polygons that merely touch nSD taken as N+ whole (6), and nSD grown by 5 nm (4).
 
+The block tests were run against deck faults planted by hand in a scratch copy of the deck, and
+each fault failed at least one of them.
+
+| planted deck fault | tests that failed |
+|---|---|
+| no `row gap` markers | `gap_one_site`, `gap_two_sites_nwell` |
+| the row grid, the site grid, the scale, the orientation, the flip of a row, the alternation of rows, the overlap, the row-cell box or the whole-site width not checked (one fault each) | the placement fault of that check |
+| a block without row cells passed on | the block without row cells |
+| the rail lines not joined along a row | `vdd_rail_cut`, the fault block's verdict |
+| the flip ignored when a cell's rails are found | the small block |
+| the flip ignored when the template's shapes are mapped into the block | six tests, among them the small block and `nwell_up_in_flipped_row` |
+| `VDD` rails found on Metal1 that is not shrunk | `n_middle_tie_corner` |
+| `VDD` rails found without the line they must cover | `n_middle_tie_island`, `vdd_rail_cut` |
+| a block's markers reported in the cells' own coordinates | `lu3_near_across_cells`, every marker in a window |
+| a tile passed over when it lies up to 10 nm beyond a corner's disk or a grown source | `lu6_stub_beyond` or `lu6_tied_stub_beyond` |
+| the last tile of a long box dropped | `lu6_stub_beyond`, `lu6_tied_stub_beyond` |
+| the heap that orders Dijkstra turned around | `lu6_one_cell_bare`, every marker in a window |
+| disks left out of a tile that they reach by less than 0.5 um | every marker in a window |
+| LU3 at 2.635 um | `lu3_near_across_cells` |
+| the expected pSD frame 5 nm short of a cell's right edge | five tests, among them `psd_column_narrow_at_row_end` |
+
+Four of the faults in the list above were run again on the deck with the tiles: the limit set to
+5.99 or 6.01 um, disks of 16 vertices and a path allowed through a corner point. Each failed a
+frame or edited-cell test, as before. On the six cells, on six frames whose LU6 fails, and on the
+fault block, the faster LU6 marks the same area as the earlier one, to within 1 nm2 of rounding.
+
 ### Inputs and options
 
 The built `corvane_inv_2` and `corvane_tap` must pass. The deck must fail on a missing, empty,
 garbled or cut-short GDS, on a missing or non-numeric number (`ring_width`, `n_to_p_min` and
 `ring_reach`), on an unknown top cell, on two top cells when `topcell` is not given, and on a cell
-that is not a row cell.
+that is not a row cell. The block tests above add a missing and a cut-short block GDS, a block
+without row cells and every placement fault.
 
 ### Layout faults in signoff
 
