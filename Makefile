@@ -16,7 +16,7 @@ PLATFORM := build/platform/corvane
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/corvane/block/base
 BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
-BLOCK_SOURCES := block/config.mk block/corvane_block.v block/constraint.sdc block/pre_floorplan.tcl
+BLOCK_SOURCES := block/config.mk block/corvane_block.v block/constraint.sdc block/pre_floorplan.tcl block/report.tcl
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -66,6 +66,7 @@ $(BLOCK_GDS): $(PLATFORM)/config.mk $(BLOCK_SOURCES)
 	env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) > $(BLOCK)/flow.out 2>&1 \
 	    || { tail -40 $(BLOCK)/flow.out; echo "block: the flow failed, log in $(BLOCK)/flow.out"; exit 1; }
+	@set -o pipefail; BLOCK_ODB=$(BLOCK_RESULTS)/6_final.odb openroad -no_init -no_splash -exit block/report.tcl 2>&1 | grep '^block: '
 	@echo "block: flow steps (wall s, user s, system s)"
 	@for log in $(BLOCK)/logs/corvane/block/base/*.log; do \
 	    sed -n 's/^Elapsed time: \([0-9:.]*\).*user \([0-9.]*\) sys \([0-9.]*\).*/\1 \2 \3/p' $$log | tail -1 \

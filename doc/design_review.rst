@@ -7,7 +7,7 @@ followed here to the fix and to the test or run that covers them. Where the cove
 yet, the row names the step of the plan's order of work (Corvane architecture, Order of work) that
 will build it. R26 to R33 belong to work not started yet (the flip-flop, the line driver and the
 path measure) and are entered with it. The block rows (R3, R4, R6, R10, R16, R20 and R23) name the
-``.ci/run`` of LANDING, where ``make block`` placed and routed the central block and signoff's
+8-core ``.ci/run`` of 359c265, where ``make block`` placed and routed the central block and signoff's
 ``routed`` check passed every item.
 
 S1 and S2 came from a second reading of the plan. Both held, and their rules now stand in the

@@ -131,8 +131,20 @@ built yet.
 In the 8-core `.ci/run` of commit 93e8235 on a clean clone (`doc/ci-time.md`), signoff's report
 gave the `area_um2` figures of the cell table above (10.4832 for `corvane_inv_2`, 34.0704 for
 `corvane_buf_8`, 15.7248 for `corvane_a21oi_1`, 7.8624 for each tie cell and 2.6208 for
-`corvane_tap`), with `drc`, `abutment`, `lvs`, `pex`, `lef`, `original`, `logic`, `liberty`,
-`arcs`, `rebuilt` and `faults` passing for all six cells and only `routed` open.
+`corvane_tap`). In both `.ci/run` of commit 359c265 (8 cores and 2 cores), signoff ended
+`SIGNOFF PASS`, with `routed` passing on the central block: every row cell used as now drawn, LVS
+with 900 devices matched and the kit's KLayout DRC with no violation. The `release:` rows of
+`signoff/pending` still hold what the first release lacks, so no release is cut.
+
+## The central block
+
+`block/` is an ORFS design of an 8-bit adder and comparator made of Corvane's cells, which
+`make block` places and routes on a platform of our own cells and `make test` runs before
+signoff. Its netlist is written by `block/netlist.py` and proven equal to a behavioural RTL,
+because the central cells hold no two-input gate that synthesis could map to. The block guide
+(`doc/block.md`) gives the platform, the cells, the floorplan, the timing at both CI corners
+(fmax 154.7 MHz at `tt_1p20V_25C` and 126.0 MHz at `ss_1p08V_125C` against a virtual clock, in the
+8-core `.ci/run` of 359c265) and the flow's stage times.
 
 signoff's `original` check requires that no cell equals a kit cell in diffusion, poly and first
 metal, however it is moved or turned. It leaves `corvane_tap` out, because it compares only cells

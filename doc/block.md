@@ -90,9 +90,10 @@ GDS merge looks for a map only under its own platform folder otherwise.
 
 The die is 87.36 by 81.90 um and the core 76.80 by 70.98 um (13 rows of 160 sites), with its
 lower edge one row height (5.46 um) above the die's. A core edge off the row grid would be snapped
-up by the floorplan, and a row would be lost. The figures below come from `make block` in the
-`.ci/run` named under Timing, and the flow is deterministic (the same `.odb` hashes in every run
-so far).
+up by the floorplan, and a row would be lost. `make block` prints the cells by master and the
+floorplan from `6_final.odb` (`block/report.tcl`). The figures below were read from the
+`6_final.odb` of the 8-core `.ci/run` of 359c265 with the same OpenROAD calls, and the areas are
+the counts times each cell's LEF size.
 
 | master | cells | area (um2) |
 |---|---:|---:|
@@ -126,7 +127,8 @@ fmax       = 1 / period_min
 ```
 
 This is what OpenSTA's `report_clock_min_period -include_port_paths` and ORFS's
-`finish__timing__fmax` compute, and the run fails when the two differ by more than 2e-6 ns.
+`finish__timing__fmax` compute, and the run fails when the two differ by more than 2e-6 ns. The
+figures below are those of `make block-timing` in the 8-core `.ci/run` of 359c265.
 
 | corner | worst slack (ns) | critical path | arrival (ns) | period_min (ns) | fmax (MHz) |
 |---|---:|---|---:|---:|---:|
@@ -173,16 +175,41 @@ can check a saved report on its own:
 
 ## Flow stage times
 
-`make block` prints the wall and CPU time of every flow step from the flow's logs. The table
-gives them for the 8-core and the 2-core `.ci/run` named in the CI time record
-(`doc/ci-time.md`), where the whole `make block` stage is also timed.
+`make block` prints the wall and CPU time (user and system) of every flow step from the flow's
+logs. The table gives them for the two `.ci/run` of 359c265, with all 8 cores and held to 2 cores
+by `taskset -c 0,1` (the CI time record, `doc/ci-time.md`). The whole stage takes more than its
+steps because of the flow's own make and Python start-up.
 
-STAGE_TABLE
+| step | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
+|---|---:|---:|---:|---:|
+| `1_1_yosys_canonicalize` | 0.34 | 0.33 | 0.39 | 0.30 |
+| `1_2_yosys` | 0.55 | 0.54 | 0.39 | 0.38 |
+| `1_synth` | 0.49 | 0.49 | 0.35 | 0.34 |
+| `2_1_floorplan` | 0.58 | 0.59 | 0.55 | 0.53 |
+| `2_2_floorplan_macro` | 0.48 | 0.48 | 0.35 | 0.35 |
+| `2_3_floorplan_tapcell` | 0.52 | 0.51 | 0.32 | 0.31 |
+| `2_4_floorplan_pdn` | 0.53 | 0.52 | 0.32 | 0.31 |
+| `3_1_place_gp_skip_io` | 0.73 | 2.08 | 0.38 | 0.42 |
+| `3_2_place_iop` | 0.40 | 0.39 | 0.42 | 0.41 |
+| `3_3_place_gp` | 0.79 | 2.10 | 0.74 | 0.89 |
+| `3_4_place_resized` | 0.42 | 0.43 | 0.41 | 0.42 |
+| `3_5_place_dp` | 0.50 | 0.51 | 0.61 | 0.55 |
+| `4_1_cts` | 2.02 | 2.02 | 2.28 | 2.29 |
+| `5_1_grt` | 1.08 | 3.65 | 1.84 | 3.03 |
+| `5_2_route` | 3.80 | 7.66 | 5.35 | 7.02 |
+| `5_3_fillcell` | 0.33 | 0.32 | 0.49 | 0.49 |
+| `6_1_fill` | 0.31 | 0.30 | 0.47 | 0.47 |
+| `6_1_merge` | 2.84 | 2.84 | 4.24 | 4.24 |
+| `6_report` | 2.04 | 2.05 | 3.08 | 3.09 |
+| all steps | 18.75 | 27.81 | 22.98 | 25.84 |
+| whole `make block` | 43.06 | 53.10 | 47.44 | 50.87 |
 
 ## Checks on the routed block
 
+The results below are those of the 8-core `.ci/run` of 359c265.
+
 | check | result |
 |---|---|
-| detailed route | 0 violations, 0 antenna violations (ORFS) |
+| detailed route (ORFS) | no violation left in `5_route_drc.rpt`, and no net or pin antenna violation |
 | signoff `routed` | every row cell used as now drawn, LVS with 900 devices matched, KLayout DRC with no violation |
 | our latch-up rules (`make latchup`) | LU1 to LU6 pass on `corvane_block`, with 1171 row cells in 13 rows, no gap, and 230 P+ and 230 N+ rings closed |

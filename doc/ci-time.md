@@ -5,6 +5,42 @@ with an empty `HOME` on the landing's own last commit. CPU time is user plus sys
 stage and all its children, as bash's `time` reports it. CI must end within 60 minutes on a 2-core
 machine, so the whole run is held to about 100 CPU minutes.
 
+## The central block
+
+Two runs of `bash .ci/run` on commit 359c265 ("Central block: ORFS platform of our cells,
+structural adder and comparator routed in CI, latch-up rules and timing on the block"), one with
+all 8 cores and one held to 2 cores by `taskset -c 0,1`, each from a clean clone beside the
+working tree under `/work` with an empty `HOME`, one after the other on the same host. Both runs
+exited with status 0, passed 749 tests, caught 33 of 33 faults and ended `SIGNOFF PASS`, with
+`routed` passing all 8 items. The flow ran with as many cores as `nproc` gave (8, and 2 under
+`taskset`).
+
+| stage | budget (CPU min) | wall, 8 cores (s) | CPU, 8 cores (s) | wall, 2 cores (s) | CPU, 2 cores (s) |
+|---|---|---|---|---|---|
+| venv (`pip install` of `requirements.txt`) | 5 (with layout) | 34.5 | 33.9 | 29.8 | 29.1 |
+| layout of six cells and LEF (`make cells lef`) | 5 (with venv) | 3.0 | 3.0 | 2.8 | 2.8 |
+| block netlist proof (`make equivalence`) | 10 (with the block flow) | 0.2 | 0.2 | 0.2 | 0.2 |
+| platform and block flow (`make block`) | 10 (with the proof and timing) | 43.1 | 53.1 | 47.4 | 50.9 |
+| latch-up rules (`make latchup`, 6 cells and the block, LU1 to LU6) | 3 (with LEF) | 23.4 | 23.4 | 25.9 | 25.9 |
+| extraction (`signoff extract`) | 35 (with characterisation) | 1.7 | 4.8 | 2.1 | 3.3 |
+| characterisation (`make lib`, 11 by 11, 38 ngspice processes) | 35 (with extraction) | 82.5 | 591.5 | 257.5 | 513.4 |
+| interpolation report's fingerprint (`make interpolation-check`) | in the characterisation line | 0.8 | 1.7 | 0.8 | 0.9 |
+| tie drive report (`make ties-check`, 4 ngspice processes) | in the characterisation line | 1.0 | 2.5 | 1.1 | 1.6 |
+| block timing at both corners (`make block-timing`) | 10 (with the block flow) | 1.0 | 2.0 | 1.0 | 1.2 |
+| pytest (749 tests) | 5 | 143.3 | 481.4 | 295.7 | 496.3 |
+| `signoff run signoff/corvane.toml` | 40 | 212.6 | 1233.9 | 628.9 | 1190.4 |
+| whole `.ci/run` | 100 | 547.4 | 2431.7 | 1293.6 | 2316.4 |
+
+The 2-core run is the estimate for a 2-core machine: 1294 s (22 minutes) of wall time, inside the
+60 minutes. The block flow with its proof and timing took 0.9 CPU minutes against its budget of
+10. signoff grew from 11 to 21 CPU minutes, because the 8 latch-up faults now remake the block in
+their copies before `make latchup` runs on it. Its `faults` check took 188 s (8 cores) and 562 s
+(2 cores) of wall time, against 114 s and 314 s before, and its `routed` check took 23 s and 65 s.
+
+pytest is still over its budget of 5 CPU minutes, at 8.3 CPU minutes on 2 cores and 8.0 on 8 cores.
+The overrun stays the row `release:ci:pytest-budget` in `signoff/pending`. Most of it is still
+KLayout starting once per latch-up case, and the block cases added 6 starts.
+
 ## The central cells
 
 Two runs of `bash .ci/run` on commit 93e8235 ("Central cells corvane_buf_8, corvane_a21oi_1,
@@ -39,10 +75,9 @@ a clean clone exited 0 with 626 tests passed, 33 of 33 faults caught and only `r
 stages added up to 483 s of wall time and 2082 s of CPU time, with pytest at 606 s and `make lib`
 at 675 s of CPU time, on a host busier than in the runs above. It was not run on 2 cores.
 
-pytest is still over its budget of 5 CPU minutes, at 7.7 CPU minutes on 2 cores and 7.8 on 8 cores. The overrun
-stays the row `release:ci:pytest-budget` in `signoff/pending`. In the runs of 41d6d51 most of it
-was KLayout starting once per latch-up case (about 105 starts at 3.1 s of CPU time each, by
-count), which this landing did not change.
+pytest was over its budget of 5 CPU minutes, at 7.7 CPU minutes on 2 cores and 7.8 on 8 cores. In
+the runs of 41d6d51 most of it was KLayout starting once per latch-up case (about 105 starts at
+3.1 s of CPU time each, by count), which that landing did not change.
 
 ## Earlier landings
 
