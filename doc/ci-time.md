@@ -37,6 +37,11 @@ The 2-core run is the estimate for a 2-core machine: 1294 s (22 minutes) of wall
 their copies before `make latchup` runs on it. Its `faults` check took 188 s (8 cores) and 562 s
 (2 cores) of wall time, against 114 s and 314 s before, and its `routed` check took 23 s and 65 s.
 
+A later commit, aa54313, added `block/report.tcl` (the cells and floorplan that `make block` prints)
+and named these runs in the documents. Its 8-core `.ci/run` from a clean clone exited 0 in 579.0 s
+of wall time and 2466.7 s of CPU time, with 749 tests passed, 33 of 33 faults caught, the same
+block figures and `SIGNOFF PASS`. It was not run on 2 cores.
+
 pytest is still over its budget of 5 CPU minutes, at 8.3 CPU minutes on 2 cores and 8.0 on 8 cores.
 The overrun stays the row `release:ci:pytest-budget` in `signoff/pending`. Most of it is still
 KLayout starting once per latch-up case, and the block cases added 6 starts.
