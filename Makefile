@@ -15,6 +15,7 @@ CHAR := $(wildcard corvane/char/*.py) corvane/cells.py $(foreach cell,$(CELLS),c
 PLATFORM := build/platform/corvane
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/corvane/block/base
+BLOCK_LOGS := $(BLOCK)/logs/corvane/block/base
 BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
 BLOCK_SOURCES := block/config.mk block/corvane_block.v block/constraint.sdc block/pre_floorplan.tcl block/report.tcl
 
@@ -53,7 +54,7 @@ $(LEF) &: $(GDS) corvane/lef.py cells/*/*.cdl | venv
 # Write the ORFS platform of our cells from the template and the committed LEF and Liberty
 platform: $(PLATFORM)/config.mk
 
-$(PLATFORM)/config.mk: corvane/platform.py $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) tech/template.toml | venv
+$(PLATFORM)/config.mk: corvane/platform.py $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) $(wildcard cells/*/*.cdl) tech/template.toml | venv
 	$(PYTHON) corvane/platform.py --out $(PLATFORM) $(CELLS)
 
 # Place and route the central block, always from an empty work folder, because the flow
@@ -68,7 +69,7 @@ $(BLOCK_GDS): $(PLATFORM)/config.mk $(BLOCK_SOURCES)
 	    || { tail -40 $(BLOCK)/flow.out; echo "block: the flow failed, log in $(BLOCK)/flow.out"; exit 1; }
 	@set -o pipefail; BLOCK_ODB=$(BLOCK_RESULTS)/6_final.odb openroad -no_init -no_splash -exit block/report.tcl 2>&1 | grep '^block: '
 	@echo "block: flow steps (wall s, user s, system s)"
-	@for log in $(BLOCK)/logs/corvane/block/base/*.log; do \
+	@for log in $(BLOCK_LOGS)/*.log; do \
 	    sed -n 's/^Elapsed time: \([0-9:.]*\).*user \([0-9.]*\) sys \([0-9.]*\).*/\1 \2 \3/p' $$log | tail -1 \
 	        | awk -v step=$$(basename $$log .log) '{ n = split($$1, part, ":"); wall = 0; \
 	            for (k = 1; k <= n; k++) wall = wall * 60 + part[k]; printf "  %-24s %8.2f %8.2f %8.2f\n", step, wall, $$2, $$3 }'; \
@@ -78,7 +79,7 @@ $(BLOCK_GDS): $(PLATFORM)/config.mk $(BLOCK_SOURCES)
 # worst path against the Liberty tables
 block-timing: $(BLOCK_GDS) | venv
 	$(PYTHON) -m block.timing time --results $(BLOCK_RESULTS) --liberty-dir lib \
-	    --orfs $(BLOCK)/logs/corvane/block/base/6_report.json --out $(BLOCK)/timing
+	    --orfs $(BLOCK_LOGS)/6_report.json --out $(BLOCK)/timing
 
 # Regenerate the block's structural netlist, and prove it equal to the behavioural RTL
 netlist: | venv

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from corvane import template as template_module  # noqa: E402
-from corvane.cells import SUPPLY  # noqa: E402
+from corvane.cells import SUPPLY, CellError, pin_directions  # noqa: E402
+from corvane.lef import number  # noqa: E402
 
 NAME = "corvane"
 KIT_PLATFORM = "ihp-sg13g2"
@@ -39,11 +40,6 @@ STRAP_SITES = 32
 
 class PlatformError(RuntimeError):
     pass
-
-
-def number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
-    return "0" if text in ("-0", "") else text
 
 
 def need(path):
@@ -197,14 +193,16 @@ def layer_tech(text, layer_map):
     return re.sub(r"<map-file>[^<]*</map-file>", f"<map-file>{layer_map}</map-file>", text)
 
 
-def pin_pairs(lef_path, cell):
-    """Input and output pins of a cell, from its LEF, inputs first."""
-    text = need(lef_path).read_text()
-    pins = re.findall(r"^\s*PIN (\S+)\n\s*DIRECTION (\S+) ;", text, re.M)
-    inputs = [name for name, direction in pins if direction == "INPUT"]
-    outputs = [name for name, direction in pins if direction == "OUTPUT"]
+def pin_pairs(cdl_path, cell):
+    """Input and output pins of a cell, from its schematic's PININFO, inputs first."""
+    try:
+        ports, directions = pin_directions(cdl_path, cell)
+    except CellError as err:
+        raise PlatformError(str(err)) from None
+    inputs = [name for name in ports if directions[name] == "INPUT"]
+    outputs = [name for name in ports if directions[name] == "OUTPUT"]
     if not outputs:
-        raise PlatformError(f"{cell} has no output pin in {lef_path}")
+        raise PlatformError(f"{cell} has no output pin in {cdl_path}")
     return inputs + outputs
 
 
@@ -229,7 +227,8 @@ def write(out, cells, root=ROOT, flow_home=None, template_path=None):
         missing = sorted(set(names) - set(liberty_cells(path)))
         if missing:
             raise PlatformError(f"{path} lacks {', '.join(missing)}")
-    pins = {name: pin_pairs(root / "lef" / f"{name}.lef", name) for name in (TIEHI, TIELO, BUFFER)}
+    pins = {name: pin_pairs(root / "cells" / name.removeprefix("corvane_") / f"{name}.cdl", name)
+            for name in (TIEHI, TIELO, BUFFER)}
 
     # write the platform afresh
     out = Path(out)

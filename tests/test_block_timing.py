@@ -146,26 +146,22 @@ def test_swapped_edge_fails_on_command_line(tmp_path, capsys):
     print("u_buf0 read as rising exits 1")
 
 
-@pytest.mark.parametrize("ratio, fails", [(0.0205, True), (-0.0205, True), (0.0195, False), (-0.0195, False)],
-                         ids=["past-above", "past-below", "inside-above", "inside-below"])
-def test_delay_bar_edge(tmp_path, ratio, fails):
-    liberty = liberty_at(TT, "corvane_a21oi_1", "Y", "A2", "cell_rise", 0.048099, 0.014013)
-    report = written(tmp_path, edit(SUM0[TT].read_text(), "u_nand3/Y", "Delay", liberty / (1 + ratio)))
-    failures = failures_of(report)
-    assert any(failure.startswith("u_nand3 A2 to Y (rise): Liberty delay") for failure in failures) == fails
-    assert (failures != []) == fails
-    print(f"u_nand3 at {ratio:+.2%} of its Liberty delay: {'fails' if fails else 'passes'}")
+BAR_EDGES = [("delay", "Delay", "cell_rise", ratio, fails)
+             for ratio, fails in [(0.0205, True), (-0.0205, True), (0.0195, False), (-0.0195, False)]]
+BAR_EDGES += [("slew", "Slew", "rise_transition", ratio, fails)
+              for ratio, fails in [(0.0805, True), (-0.0805, True), (0.0795, False), (-0.0795, False)]]
 
 
-@pytest.mark.parametrize("ratio, fails", [(0.0805, True), (-0.0805, True), (0.0795, False), (-0.0795, False)],
-                         ids=["past-above", "past-below", "inside-above", "inside-below"])
-def test_slew_bar_edge(tmp_path, ratio, fails):
-    liberty = liberty_at(TT, "corvane_a21oi_1", "Y", "A2", "rise_transition", 0.048099, 0.014013)
-    report = written(tmp_path, edit(SUM0[TT].read_text(), "u_nand3/Y", "Slew", liberty / (1 + ratio)))
+@pytest.mark.parametrize("figure, column, kind, ratio, fails", BAR_EDGES,
+                         ids=[f"{figure}-{'past' if fails else 'inside'}-{'above' if ratio > 0 else 'below'}"
+                              for figure, _, _, ratio, fails in BAR_EDGES])
+def test_stage_bar_edge(tmp_path, figure, column, kind, ratio, fails):
+    liberty = liberty_at(TT, "corvane_a21oi_1", "Y", "A2", kind, 0.048099, 0.014013)
+    report = written(tmp_path, edit(SUM0[TT].read_text(), "u_nand3/Y", column, liberty / (1 + ratio)))
     failures = failures_of(report)
-    assert any(failure.startswith("u_nand3 A2 to Y (rise): Liberty slew") for failure in failures) == fails
+    assert any(failure.startswith(f"u_nand3 A2 to Y (rise): Liberty {figure}") for failure in failures) == fails
     assert (failures != []) == fails
-    print(f"u_nand3 slew at {ratio:+.2%} of its Liberty slew: {'fails' if fails else 'passes'}")
+    print(f"u_nand3 {figure} at {ratio:+.2%} of its Liberty {figure}: {'fails' if fails else 'passes'}")
 
 
 @pytest.mark.parametrize("ratio, fails", [(0.0205, True), (-0.0205, True), (0.0195, False), (-0.0195, False)],

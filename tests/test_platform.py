@@ -34,7 +34,7 @@ def copy_project(tmp_path):
     """Views, template and cell GDS of the checkout in a scratch root that a test may break."""
     need_views()
     root = tmp_path / "root"
-    for folder in ("lef", "lib", "tech"):
+    for folder in ("lef", "lib", "tech", "cells"):
         shutil.copytree(ROOT / folder, root / folder)
     shutil.copytree(ROOT / "build" / "gds", root / "build" / "gds")
     return root
