@@ -97,10 +97,12 @@ axis of its tables) and the kit cell that its datasheet compares it with.
 ## Characterisation
 
 `corvane/char` characterises the netlists from `signoff extract` in ngspice with the kit's models,
-on straight input ramps and with the kit's thresholds. Every side-input state that an arc allows
-is simulated, and each point of each table holds the greatest of them. Every delay, transition and energy table is
-11 by 11 and spans the kit's range of slew and load. The kit's middle point of both axes is a
-grid point, and the datasheets and `specify` delays state each cell's figures there.
+on straight input ramps and with the kit's thresholds. Where a real cell drives a slow edge into
+an input, static timing on such tables gives delays that are too short (see the characterisation
+guide, Measurements). Every side-input state that an arc allows is simulated, and each point of
+each table holds the greatest of them. Every delay, transition and energy table is 11 by 11 and
+spans the kit's range of slew and load. The kit's middle point of both axes is a grid point, and
+the datasheets and `specify` delays state each cell's figures there.
 
 Between grid points a table must stay within 5 % or 2 ps of ngspice. `make interpolation`
 simulates the centre of every table cell and writes the report `doc/interpolation.md`, which you

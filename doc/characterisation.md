@@ -44,6 +44,11 @@ that index.
 | internal energy | the energy that the supplies deliver, less the load's C V^2 on a rising output |
 | leakage | every input state |
 
+Every table holds for the straight ramp alone. The output edge of a real cell reaches its rail
+more slowly than a ramp with the same 20 % to 80 % time, and a cell driven by it switches later
+and more slowly than its table gives. The gap is largest with slow edges and heavy loads, and
+static timing on these tables is optimistic for setup there.
+
 The transition and energy are not taken from the delay's state, because two states can be close
 in delay and far apart in transition. In `corvane_a21oi_1`, `B1` rising with `A2` low gives
 delays within about 1 % for `A1` low and high, and transitions about 20 % apart. Where the slower
