@@ -15,7 +15,8 @@ project's own ``README.md`` and ``doc/linedrv.md``. S3 and S4 came from probes o
 characterisation and latch-up landings (4cdde1c), which planted faults in the characteriser and
 in layouts outside the project and ran them through the tests and ``make latchup``. S5 and S6
 came from the first runs of ``make interpolation`` and signoff's ``drc`` and ``abutment`` on the
-central cells, before 93e8235.
+central cells, before 93e8235. The ``inv_2`` case of S6 came from an abutment check outside the
+project, run on c4af311.
 
 .. list-table::
    :header-rows: 1
@@ -415,9 +416,18 @@ central cells, before 93e8235.
        0.18 to 0.19 um, and M1.e asks 0.22 um for runs over 1.0 um. The kit's deck found it inside
        ``a21oi_1`` (2 markers in the cell, 36 in the abutment array). By the same rule ``tiehi``
        beside ``tielo`` breaks it across their abutment, because both pins then reached 0.095 um
-       from the facing edges.
+       from the facing edges. ``inv_2`` widened ``A`` over the whole channel to 0.095 um from its
+       left edge, so beside its own mirror image the two ``A`` straps stood 0.19 um apart over
+       1.64 um. The kit's deck gave no marker there, neither in signoff's abutment array nor in a
+       probe array that put every ordered pair of cells side by side in all four flips. Both lines
+       are wider than 0.30 um, and the deck's separation check, with KLayout's default shielding,
+       found nothing between them (the same check without shielding gives two markers).
      - moderate
-     - Cells drawn after ``inv_2`` widen a strap only over the pin window, 0.80 um of the channel
-       centred on the middle pin track (Row template, section Pins and routing tracks).
-     - signoff's ``drc`` and ``abutment`` on every landing, and
-       ``tests/test_template.py::test_pin_window_centres_on_the_middle_pin_track``.
+     - Every cell widens a strap only over the pin window, 0.80 um of the channel centred on the
+       middle pin track (Row template, section Pins and routing tracks).
+     - signoff's ``drc`` and ``abutment`` on every landing, where one of the two lines is 0.30 um
+       wide or less. ``tests/test_side_edges.py`` fails when a built cell has Metal1 wider than
+       0.30 um running more than 1.0 um within 0.22 um of a side edge, and it failed on the
+       ``inv_2`` of c4af311. ``tests/test_template.py::test_pin_window_centres_on_the_middle_pin_track``.
+       Nothing here checks two wide lines facing each other inside a cell, or across the rails of
+       stacked rows.

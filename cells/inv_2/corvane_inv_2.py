@@ -6,17 +6,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from corvane.draw import Cell, M1_END, CONT, POLY_ENCLOSURE  # noqa: E402
-from corvane.template import RULE, SD_METAL_INSET, middle_channel  # noqa: E402
+from corvane.draw import Cell, M1_END, CONT, GATE_LENGTH, POLY_ENCLOSURE, SD_HALF, VIA_REACH  # noqa: E402
+from corvane.template import RULE, SD_METAL_INSET, pin_window  # noqa: E402
 
 WIDTH = 1.92
 CENTRE = 0.96
 FINGERS = 2
 FINGER_PITCH = 0.51
-SD_HALF = 0.13
-GATE_LENGTH = 0.13
-# Metal1 reaches this far past a Via1 centre on a landing side (V1.c1 0.05 beyond the 0.19 cut)
-VIA_REACH = 0.145
 
 
 def build(path=None):
@@ -59,17 +55,17 @@ def build(path=None):
     cell.gate_contact(gate_x, p_cont, (bar[0], t.p_gate_cont[0] - POLY_ENCLOSURE,
                                        bar[1], t.pmos[0] - RULE["Gat.d"]))
 
-    # input strap from pad to pad, widened over the channel to the next Metal2 track on the left
-    channel = middle_channel(t)
+    # input strap from pad to pad, widened over the pin window to the next Metal2 track on the left
+    window = pin_window(t)
     tracks = t.m2_tracks(WIDTH)
     a_track = max(x for x in tracks if x < gate_x - SD_HALF)
     cell.pin("A", gate_x - SD_HALF, n_cont - half - M1_END, gate_x + SD_HALF, p_cont + half + M1_END)
-    cell.pin("A", a_track - VIA_REACH, channel[0], gate_x - SD_HALF, channel[1])
+    cell.pin("A", a_track - VIA_REACH, window[0], gate_x - SD_HALF, window[1])
 
-    # output strap joining both drains, widened over the channel to the next Metal2 track on the right
+    # output strap joining both drains, widened over the pin window to the next Metal2 track on the right
     y_track = min(x for x in tracks if x > CENTRE + SD_HALF)
     cell.pin("Y", CENTRE - SD_HALF, n_metal[0], CENTRE + SD_HALF, p_metal[1])
-    cell.pin("Y", CENTRE + SD_HALF, channel[0], y_track + VIA_REACH, channel[1])
+    cell.pin("Y", CENTRE + SD_HALF, window[0], y_track + VIA_REACH, window[1])
 
     return cell.write(path)
 

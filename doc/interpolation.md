@@ -3,14 +3,14 @@
 
 Each row gives the centre of a table cell where the Liberty table's bilinear value lies furthest from ngspice, measured against the bar of 5 % or 2 ps. A table is within when every centre meets either figure.
 
-Fingerprint: `sha256:78377a34827c23ee8664743f4f5f473d41e4f63d7414d0371cefee27ba836cb0`
+Fingerprint: `sha256:5f76382ab5566c1c4a958170d98c70468290ea63d98b7a582dac3bf6de6ac878`
 
 | cell | corner | arc | table | worst (%) | table minus ngspice (ps) | slew (ns) | load (fF) | verdict |
 |---|---|---|---|---:|---:|---:|---:|---|
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_rise | 2.58 | -17.80 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | rise_transition | 2.08 | -12.08 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | tt_1p20V_25C | A to Y | cell_fall | 2.47 | -16.83 | 2.009 | 97.14 | within |
-| `corvane_inv_2` | tt_1p20V_25C | A to Y | fall_transition | 2.23 | +3.65 | 0.2667 | 97.14 | within |
+| `corvane_inv_2` | tt_1p20V_25C | A to Y | fall_transition | 2.24 | +3.65 | 0.2667 | 97.14 | within |
 | `corvane_buf_8` | tt_1p20V_25C | A to X | cell_rise | 1.22 | -5.90 | 2.009 | 172.9 | within |
 | `corvane_buf_8` | tt_1p20V_25C | A to X | rise_transition | 1.71 | +3.81 | 2.009 | 377.8 | within |
 | `corvane_buf_8` | tt_1p20V_25C | A to X | cell_fall | 1.28 | -5.87 | 2.009 | 172.9 | within |
@@ -27,10 +27,10 @@ Fingerprint: `sha256:78377a34827c23ee8664743f4f5f473d41e4f63d7414d0371cefee27ba8
 | `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | rise_transition | 1.53 | -11.77 | 2.009 | 50.25 | within |
 | `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | cell_fall | 2.09 | -14.58 | 2.009 | 50.25 | within |
 | `corvane_a21oi_1` | tt_1p20V_25C | B1 to Y | fall_transition | 1.76 | +3.06 | 0.2667 | 50.25 | within |
-| `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_rise | 2.60 | -24.48 | 2.009 | 97.14 | within |
+| `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_rise | 2.60 | -24.49 | 2.009 | 97.14 | within |
 | `corvane_inv_2` | ss_1p08V_125C | A to Y | rise_transition | 2.10 | +6.88 | 0.4383 | 97.14 | within |
-| `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_fall | 2.47 | -22.65 | 2.009 | 97.14 | within |
-| `corvane_inv_2` | ss_1p08V_125C | A to Y | fall_transition | 2.42 | +6.51 | 0.4383 | 97.14 | within |
+| `corvane_inv_2` | ss_1p08V_125C | A to Y | cell_fall | 2.47 | -22.66 | 2.009 | 97.14 | within |
+| `corvane_inv_2` | ss_1p08V_125C | A to Y | fall_transition | 2.43 | +6.51 | 0.4383 | 97.14 | within |
 | `corvane_buf_8` | ss_1p08V_125C | A to X | cell_rise | 1.23 | -7.57 | 2.009 | 79.17 | within |
 | `corvane_buf_8` | ss_1p08V_125C | A to X | rise_transition | 2.59 | +0.71 | 0.1652 | 1.592 | within |
 | `corvane_buf_8` | ss_1p08V_125C | A to X | cell_fall | 1.23 | -7.42 | 2.009 | 79.17 | within |

@@ -89,9 +89,9 @@ pSD.b. The template's PMOS window covers the devices with pSD.c and pSD.i to spa
 A butted end saves 0.16 um against a plain one, so `corvane_inv_2` fits four sites, the width of
 `sg13g2_inv_2`. Its devices are centred at x 0.96, which leaves each source Cont 0.19 inside the
 pSD edge and each end 0.64 from the cell edge to the gate. The drain strap lies on the site edge at
-x 0.96, between two Metal2 tracks, so `Y` is widened over the middle channel to the track at
-x 1.20 and `A`, which is contacted above the left source, to the track at x 0.24. Each widening
-reaches 0.145 past the track, the Metal1 end cap that a Via1 needs there.
+x 0.96, between two Metal2 tracks, so `Y` is widened over the pin window (see Pins and routing
+tracks) to the track at x 1.20 and `A`, which is contacted above the left source, to the track at
+x 0.24. Each widening reaches 0.145 past the track, the Metal1 end cap that a Via1 needs there.
 
 Magic's extraction merges the whole P+ ring into the NMOS source next to it, and the N+ ring into
 the PMOS source, so the source area and perimeter of the outer fingers grow (AS 0.2516 to
@@ -139,15 +139,16 @@ check runs. Each layout holds two instances of `corvane_inv_2`, as the layout sc
 Signal pins are vertical Metal1 straps that cross the middle channel, the free Metal1 between the
 two gate-pad rows. The channel's wire edges run from 1.72 to 3.36 (M1.b from each pad row). It
 carries the pin tracks at y = 2.10, 2.52 and 2.94 on the 0.42 um Metal1 grid (`tracks.pins`), and
-every strap sits on a Metal2 track at x = 0.24 + 0.48 k. A strap that does not lie on a track is widened
-sideways to reach one. In every cell drawn after `corvane_inv_2`, the widening covers only the pin
-window, 0.80 um of the channel centred on the middle pin track (y 2.12 to 2.92). M1.e asks 0.22 um
-between Metal1 lines that run side by side for more than 1.0 um, so a shorter widening keeps M1.b
-(0.18 um) from its neighbours, inside the cell and across an abutment. `corvane_inv_2` widens `A`
-and `Y` over the whole channel, and every other cell keeps its pins away from the facing edges or
-inside the pin window, so no abutment puts two full-channel widenings side by side. Metal1 may cross the ring segments, but
-GatPoly never does, so every gate shared by an NMOS and a PMOS is joined on Metal1 across both
-middle segments, as `A` is in the picture above.
+every strap sits on a Metal2 track at x = 0.24 + 0.48 k. A strap that does not lie on a track is
+widened sideways to reach one. In every cell the widening covers only the pin window, 0.80 um of
+the channel centred on the middle pin track (y 2.12 to 2.92). M1.e asks 0.22 um between Metal1
+lines where one is wider than 0.30 um and the two run side by side for more than 1.0 um, so a
+shorter widening keeps M1.b (0.18 um) from its neighbours, inside the cell and across an abutment.
+This matters most where a cell stands beside its own mirror image, because two widenings that each
+reach 0.095 um from the shared edge are then 0.19 um apart. `tests/test_side_edges.py` fails when
+a built cell has Metal1 wider than 0.30 um running more than 1.0 um within 0.22 um of a side edge.
+Metal1 may cross the ring segments, but GatPoly never does, so every gate shared by an NMOS and a
+PMOS is joined on Metal1 across both middle segments, as `A` is in the picture above.
 
 ## Choosing the height
 

@@ -35,12 +35,12 @@ The figures are read from lib/corvane_tt_1p20V_25C.lib and, for `sg13g2_inv_2`, 
 
 | Figure | Unit | Corvane | Kit | Corvane / kit |
 |---|---|---:|---:|---:|
-| Delay rise, A to Y | ns | 0.3314 | 0.3625 | 0.914 |
-| Delay fall, A to Y | ns | 0.3007 | 0.3365 | 0.894 |
+| Delay rise, A to Y | ns | 0.3313 | 0.3625 | 0.914 |
+| Delay fall, A to Y | ns | 0.3006 | 0.3365 | 0.894 |
 | Transition rise, A to Y | ns | 0.2769 | 0.3098 | 0.894 |
 | Transition fall, A to Y | ns | 0.2127 | 0.2572 | 0.827 |
-| Input capacitance, A | fF | 6.919 | 5.675 | 1.219 |
-| Internal energy, A to Y, rise plus fall | fJ | 7.145 | 6.068 | 1.178 |
+| Input capacitance, A | fF | 6.895 | 5.675 | 1.215 |
+| Internal energy, A to Y, rise plus fall | fJ | 7.118 | 6.068 | 1.173 |
 | Leakage, cell | pW | 91.51 | 126.0 | 0.727 |
 
 ### Slow corner (ss, 1.08 V, 125 C)
@@ -50,11 +50,11 @@ The figures are read from lib/corvane_ss_1p08V_125C.lib and, for `sg13g2_inv_2`,
 | Figure | Unit | Corvane | Kit | Corvane / kit |
 |---|---|---:|---:|---:|
 | Delay rise, A to Y | ns | 0.4449 | 0.4874 | 0.913 |
-| Delay fall, A to Y | ns | 0.4053 | 0.4594 | 0.882 |
+| Delay fall, A to Y | ns | 0.4052 | 0.4594 | 0.882 |
 | Transition rise, A to Y | ns | 0.4111 | 0.4338 | 0.948 |
 | Transition fall, A to Y | ns | 0.3288 | 0.3667 | 0.897 |
-| Input capacitance, A | fF | 6.682 | 5.343 | 1.250 |
-| Internal energy, A to Y, rise plus fall | fJ | 5.754 | 4.904 | 1.173 |
+| Input capacitance, A | fF | 6.659 | 5.343 | 1.246 |
+| Internal energy, A to Y, rise plus fall | fJ | 5.730 | 4.904 | 1.168 |
 | Leakage, cell | pW | 602.5 | 612.9 | 0.983 |
 
 The kit's Liberty was characterised with the kit's buf_1 driving each input, which puts its tables up to 17 % above those of the same cell driven by a straight ramp, as the Corvane cells are. Until a like-for-like comparison exists, the delay ratios are biased in Corvane's favour.
