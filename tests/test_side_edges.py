@@ -1,12 +1,12 @@
 """Wide Metal1 at the side edges of the built cells."""
 
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from corvane.draw import LAYERS
+from tests.test_platform import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -17,13 +17,6 @@ GDS = ROOT / "build" / "gds"
 WIDE = 0.30
 SPACE = 0.22
 RUN = 1.0
-
-
-def built_cells():
-    """The cells that the Makefile builds, from its CELLS line."""
-    line = re.search(r"^CELLS := (.+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
-    assert line, "no CELLS line in the Makefile"
-    return line.group(1).split()
 
 
 def long_wide_runs(path):
@@ -57,18 +50,19 @@ def long_wide_runs(path):
     return sorted(runs)
 
 
-def strap_cell(path, strap, width=1.92):
-    """A GDS of one row cell frame with one Metal1 strap (x1, y1, x2, y2) in um."""
+def strap_cell(path, *straps, width=1.92):
+    """A GDS of one row cell frame with Metal1 straps (x1, y1, x2, y2) in um, drawn in the order given."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("nokit_cell")
     top.shapes(layout.layer(*LAYERS["prBoundary"])).insert(db.DBox(0, 0, width, 5.46))
-    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(*strap))
+    for strap in straps:
+        top.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(*strap))
     layout.write(str(path))
     return path
 
 
-@pytest.mark.parametrize("cell", built_cells())
+@pytest.mark.parametrize("cell", CELLS)
 def test_wide_metal1_at_a_side_edge_runs_at_most_1um(cell):
     runs = long_wide_runs(GDS / f"corvane_{cell}.gds")
     print(f"corvane_{cell}: {len(runs)} wide Metal1 runs over {RUN} um within {SPACE} um of a side edge {runs}")
@@ -98,12 +92,7 @@ def test_two_runs_come_in_order(tmp_path):
     # both edges at once, drawn right first and then left first, give the same sorted list
     for straps in ([(1.435, 1.72, 1.92, 3.36), (0.095, 1.60, 0.58, 3.36)],
                    [(0.095, 1.60, 0.58, 3.36), (1.435, 1.72, 1.92, 3.36)]):
-        path = strap_cell(tmp_path / "nokit_cell.gds", straps[0])
-        layout = db.Layout()
-        layout.read(str(path))
-        layout.top_cell().shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(*straps[1]))
-        layout.write(str(path))
-        runs = long_wide_runs(path)
+        runs = long_wide_runs(strap_cell(tmp_path / "nokit_cell.gds", *straps))
         print(f"drawn {straps}: runs {runs}")
         assert runs == [(0.095, 1.6, 0.22, 3.36), (1.7, 1.72, 1.92, 3.36)]
 
